@@ -32,8 +32,8 @@ import loopdeck as ld  # noqa: E402
 
 NDIV = 12
 T_REL = 10e-9          # PFD, div2 and NDIV released
-T_STOP = 2.0e-6
-TMAX = 16e-12          # 50 steps a ring cycle at 1.2 GHz
+T_STOP = 1.5e-6        # settled within 50 ps by 0.58 us at tt (first transistor run)
+TMAX = 20e-12          # 42 steps a ring cycle at 1.2 GHz at most; edges take smaller steps
 
 
 def main():

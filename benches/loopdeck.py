@@ -92,13 +92,14 @@ def control_lines(vdd, code, ndiv, trim=32, t6=0, itrim=3):
     return "\n".join(f"V{name} {name} 0 {vdd * b:g}" for name, b in bits.items())
 
 
-TOP_PINS = ("vdd 0 ref i ib q qb en park rstb b0 b1 b2 b3 b4 b5 n0 n1 n2 n3 "
+TOP_PINS = ("vdd 0 ref i ib q qb en ring_en park rstb b0 b1 b2 b3 b4 b5 n0 n1 n2 n3 "
             "t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pre_en cmp_clk wide p0 p1 p2 p3 dec")
 
 
 def loop_deck(includes, vdd, code, ndiv, vctl0, t_rel, ref_first, t_stop, tmax, title):
     """The whole loop: lq_top with 250 fF on each output, the reference through 50 ohm with
-    300 ps edges (rising edges cross vdd/2 at the source at ref_first + k 20 ns), en rising at 1 ns, the PFD,
+    300 ps edges (rising edges cross vdd/2 at the source at ref_first + k 20 ns), the bias on
+    from the operating point, ring_en rising at 1 ns, the PFD,
     div2 and NDIV released at t_rel, vctl and vc1 preset to vctl0."""
     inc = "\n".join(f".include {p}" for p in includes)
     tr = 300e-12
@@ -110,7 +111,8 @@ def loop_deck(includes, vdd, code, ndiv, vctl0, t_rel, ref_first, t_stop, tmax, 
 Vdd vdd 0 {vdd:g}
 Vsrc refsrc 0 PULSE(0 {vdd:g} {td:.6e} {tr:g} {tr:g} {TREF / 2 - tr:.6e} {TREF:.6e})
 Rsrc refsrc ref 50
-Ven en 0 PWL(0 0 1n 0 1.05n {vdd:g})
+Ven en 0 {vdd:g}
+Vringen ring_en 0 PWL(0 0 1n 0 1.05n {vdd:g})
 Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 50e-12:.6e} {vdd:g})
 {control_lines(vdd, code, ndiv)}
 Cli i 0 250f
@@ -119,7 +121,7 @@ Clq q 0 250f
 Clqb qb 0 250f
 xtop {TOP_PINS} lq_top
 .ic v(xtop.vctl)={vctl0:.4f} v(xtop.vc1)={vctl0:.4f}
-.options method=trap
+.options method=trap klu
 .tran 5p {t_stop:.6e} 0 {tmax:g}
 .control
 run
@@ -180,10 +182,11 @@ def ring_deck(includes, vdd, code, vctl, t_stop, title):
     return f"""* {title}
 {inc}
 Vdd vdd 0 {vdd:g}
+Vbiasen bias_en 0 {vdd:g}
 Ven en 0 PWL(0 0 1n 0 1.05n {vdd:g})
 Vctl vctl 0 {vctl:g}
 {bits}
-xbias vdd 0 en ib_cp ib_ring ib_duty ib_cmp vpark lq_bias
+xbias vdd 0 bias_en ib_cp ib_ring ib_duty ib_cmp vpark lq_bias
 Vcp ib_cp 0 0.7
 Vdu ib_duty 0 0.7
 Vcm ib_cmp 0 0.7
