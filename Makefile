@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp
-SIGNOFF_BENCHES := ring loop
+SIGNOFF_BENCHES := ring loop spur quad
 
 .PHONY: all loop test pending swap lock $(addprefix sim-,$(BLOCK_BENCHES) $(SIGNOFF_BENCHES))
 

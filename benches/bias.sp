@@ -8,12 +8,14 @@
 *   1 kHz value.
 * in_ring_pa_rthz: .noise of the current into the ib_ring 0.7 V source (sensed by a 1 ohm CCVS)
 *   at 1 MHz.
+* vpark_lo_v, vpark_hi_v: two more lq_bias copies with pk_lo = 1 and pk_hi = 1, vpark read at the
+*   operating point (the two other park levels, second review S3).
 * Circuit B (start-up): a second lq_bias + lq_cp from a supply ramped 0 -> vdd in 1 us, outputs
 *   into diode-connected NMOS loads; startup_us is the later of the times at which ib_cp and
 *   ib_ring last cross 95 % of their values at 8 us.
 
 * ---- circuit A
-XA vdd 0 vdd ibcpa ibra ibda ibma vpka lq_bias
+XA vdd 0 vdd ibcpa ibra ibda ibma vpka 0 0 lq_bias
 Vmcp ibcpa ibcpp 0
 XCA vdd 0 vdd 0 0 vdd ibcpp vdd vdd 0 0 vpka vca vc1a lq_cp
 Vca vca 0 0.9
@@ -24,6 +26,17 @@ Vma ibma 0 0.7
 Vdd vdd 0 {vdd}
 Hsen nsen 0 Vra 1
 Iinj 0 xa.vbpr dc 0 ac 1
+* the two other park levels (S3), outputs into 0.7 V sources
+XAL vdd 0 vdd ibcpl ibrl ibdl ibml vpkl vdd 0 lq_bias
+XAH vdd 0 vdd ibcph ibrh ibdh ibmh vpkh 0 vdd lq_bias
+Vcl ibcpl 0 0.7
+Vrl ibrl 0 0.7
+Vdl ibdl 0 0.7
+Vml ibml 0 0.7
+Vch ibcph 0 0.7
+Vrh ibrh 0 0.7
+Vdh ibdh 0 0.7
+Vmh ibmh 0 0.7
 * filter R measured on its own copy
 XFR fr1 fr2 0 lq_lpf
 Vfr1 fr1 0 1.0
@@ -31,7 +44,7 @@ Vfr2 fr2 0 0.9
 
 * ---- circuit B: supply ramp
 Vddr vddr 0 pwl(0 0 1u {vdd})
-XB vddr 0 vddr ibcpb ibrb ibdb ibmb vpkb lq_bias
+XB vddr 0 vddr ibcpb ibrb ibdb ibmb vpkb 0 0 lq_bias
 Vmcpb ibcpb ibcpq 0
 XCB vddr 0 vddr 0 0 vddr ibcpq vddr vddr 0 0 vpkb vcb vc1b lq_cp
 XFB vcb vc1b 0 lq_lpf
@@ -47,6 +60,8 @@ let irg = i(Vra)*1e6
 let idu = i(Vda)*1e6
 let icm = i(Vma)*1e6
 let vpk = v(vpka)
+let vpkl = v(vpkl)
+let vpkh = v(vpkh)
 let rk = 0.1/(-i(Vfr1))/1000
 let iup = i(Vca)
 let icpr = iup*rk*1000
@@ -55,6 +70,8 @@ echo "ib_ring_ua = $&irg"
 echo "ib_duty_ua = $&idu"
 echo "ib_cmp_ua = $&icm"
 echo "vpark_v = $&vpk"
+echo "vpark_lo_v = $&vpkl"
+echo "vpark_hi_v = $&vpkh"
 echo "r_kohm = $&rk"
 echo "icp_r_v = $&icpr"
 ac dec 50 1k 100meg

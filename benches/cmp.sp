@@ -5,6 +5,7 @@ lepus-quad lq_cmp bench: offset from a slow ramp, decision time
 * Copy B: inn at 0.8 V, inp = 0.8 V +- 1 mV, the sign flipping every clk period, so dec
 * toggles every decision: tdec_ps = clk rising (0.5 vdd) to dec's crossing of 0.5 vdd,
 * the mean of a rising and a falling decision. Both outputs carry 10 fF (the logic's input).
+* power_uw = supply power a copy at a 100 MHz clock (the two copies' total over 2).
 * The mismatch spread (offset_3sigma_mv) comes from signoff's fixed-seed samples of this
 * deck (signoff sim ... --samples N), not from a loop here: the kit's mismatch is drawn
 * once a run.
@@ -32,7 +33,10 @@ meas tran td1 when v(decb)=$&vh cross=1 td=$&tc1
 meas tran tc2 when v(clk)=$&vh rise=4
 meas tran td2 when v(decb)=$&vh cross=1 td=$&tc2
 let tdec_ps = ((td1 - tc1) + (td2 - tc2))/2*1e12
+meas tran ic avg i(vdd) from=100n to=200n
+let power_uw = -ic*v(vdd)[0]/2*1e6
 echo "offset_mv = $&offset_mv"
 echo "tdec_ps = $&tdec_ps"
+echo "power_uw = $&power_uw"
 .endc
 .end

@@ -39,12 +39,12 @@ Vdnc dnc 0 pulse(0 {vdd} 10n 50p 50p 150p 20n)
 Vdnbc dnbc 0 pulse({vdd} 0 10n 50p 50p 150p 20n)
 
 * ---- circuit B: bias + pump + filter, two presets
-XB1 vdd 0 vdd ibcp1 ibr1 ibd1 ibm1 vpk1 lq_bias
+XB1 vdd 0 vdd ibcp1 ibr1 ibd1 ibm1 vpk1 0 0 lq_bias
 XC1 vdd 0 0 vdd 0 vdd ibcp1 vdd vdd 0 pk vpk1 vctl1 vc11 lq_cp
 XF1 vctl1 vc11 0 lq_lpf
 Vr1 ibr1 0 0.7
 Vd1 ibd1 0 0.7
-XB2 vdd 0 vdd ibcp2 ibr2 ibd2 ibm2 vpk2 lq_bias
+XB2 vdd 0 vdd ibcp2 ibr2 ibd2 ibm2 vpk2 0 0 lq_bias
 XC2 vdd 0 0 vdd 0 vdd ibcp2 vdd vdd 0 pk vpk2 vctl2 vc12 lq_cp
 XF2 vctl2 vc12 0 lq_lpf
 Vr2 ibr2 0 0.7

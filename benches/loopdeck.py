@@ -88,12 +88,12 @@ def control_lines(vdd, code, ndiv, trim=32, t6=0, itrim=3):
     bits.update({f"t{k}": (trim >> k) & 1 for k in range(6)})
     bits["t6"] = t6
     bits.update({f"itrim{k}": (itrim >> k) & 1 for k in range(3)})
-    bits.update({"park": 0, "pre_en": 0, "cmp_clk": 0})
+    bits.update({"park": 0, "pk_lo": 0, "pk_hi": 0, "pre_en": 0, "cmp_clk": 0})
     return "\n".join(f"V{name} {name} 0 {vdd * b:g}" for name, b in bits.items())
 
 
 TOP_PINS = ("vdd 0 ref i ib q qb en ring_en park rstb b0 b1 b2 b3 b4 b5 n0 n1 n2 n3 "
-            "t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pre_en cmp_clk wide p0 p1 p2 p3 dec")
+            "t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pk_lo pk_hi pre_en cmp_clk wide p0 p1 p2 p3 dec")
 
 
 def loop_deck(includes, vdd, code, ndiv, vctl0, t_rel, ref_first, t_stop, tmax, title):
@@ -186,7 +186,7 @@ Vbiasen bias_en 0 {vdd:g}
 Ven en 0 PWL(0 0 1n 0 1.05n {vdd:g})
 Vctl vctl 0 {vctl:g}
 {bits}
-xbias vdd 0 bias_en ib_cp ib_ring ib_duty ib_cmp vpark lq_bias
+xbias vdd 0 bias_en ib_cp ib_ring ib_duty ib_cmp vpark 0 0 lq_bias
 Vcp ib_cp 0 0.7
 Vdu ib_duty 0 0.7
 Vcm ib_cmp 0 0.7

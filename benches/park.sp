@@ -20,14 +20,14 @@ Vpk pk 0 pwl(0 {vdd} 0.6105u {vdd} 0.6106u 0)
 Vrs rs 0 pwl(0 0 0.6105u 0 0.6106u {vdd})
 
 * copy 1: from 1.3 V
-XB1 vdd 0 vdd ibcp1 ibr1 ibd1 ibm1 vpk1 lq_bias
+XB1 vdd 0 vdd ibcp1 ibr1 ibd1 ibm1 vpk1 0 0 lq_bias
 XP1 vdd 0 rs ref fb up1 upb1 dn1 dnb1 wd1 lq_pfd
 XC1 vdd 0 up1 upb1 dn1 dnb1 ibcp1 vdd vdd 0 pk vpk1 vctl1 vc11 lq_cp
 XF1 vctl1 vc11 0 lq_lpf
 Vr1 ibr1 0 0.7
 Vd1 ibd1 0 0.7
 * copy 2: from 0.5 V
-XB2 vdd 0 vdd ibcp2 ibr2 ibd2 ibm2 vpk2 lq_bias
+XB2 vdd 0 vdd ibcp2 ibr2 ibd2 ibm2 vpk2 0 0 lq_bias
 XP2 vdd 0 rs ref fb up2 upb2 dn2 dnb2 wd2 lq_pfd
 XC2 vdd 0 up2 upb2 dn2 dnb2 ibcp2 vdd vdd 0 pk vpk2 vctl2 vc12 lq_cp
 XF2 vctl2 vc12 0 lq_lpf

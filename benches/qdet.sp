@@ -7,6 +7,7 @@ lepus-quad lq_qdet bench: gain, offset and settling of the quadrature detector
 *   gain1_mv_deg = the same from +-1 deg
 *   offset_deg  = (xp - xn at e=0) / gain_mv_deg
 *   ripple_mv   = peak-to-peak of xp - xn at e=0 over the last 3 I periods
+*   power_uw    = supply power a copy (the six copies' total over 6), 75-80 ns
 *   settle_ns   = time after the -3 -> +3 deg step until xp - xn stays within 0.1 deg
 *                 (gain_mv_deg/10) of its final value
 .param tp=1.666667n
@@ -54,6 +55,7 @@ meas tran m3 avg d3 from=75n to=80n
 meas tran m4 avg d4 from=75n to=80n
 meas tran pp0 pp d0 from=75n to=80n
 meas tran m5f avg d5 from=115n to=120n
+meas tran iq avg i(vdd) from=75n to=80n
 let gain_mv_deg = (m3 - m4)/6*1000
 let gain1_mv_deg = (m1 - m2)/2*1000
 let offset_deg = m0*1000/gain_mv_deg
@@ -67,5 +69,7 @@ echo "gain1_mv_deg = $&gain1_mv_deg"
 echo "offset_deg = $&offset_deg"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
+let power_uw = -iq*v(vdd)[0]/6*1e6
+echo "power_uw = $&power_uw"
 .endc
 .end

@@ -1,6 +1,6 @@
 """The `ring` bench: lq_ring with its real bias, all 64 codes at vctl 0.5, 0.9 and 1.3 V.
 
-A command bench (benches/blocks.toml, cell = ["lq_ring", "lq_bias"]). At the corner that signoff
+A command bench (signoff/lepus_quad.toml, cell = ["lq_ring", "lq_bias"]). At the corner that signoff
 gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST: the cells) it
 1. instantiates lq_bias (en = 1; ib_ring feeds the ring's ib; ib_cp, ib_duty and ib_cmp end in
    0.7 V sources so they see a load; vpark open) and lq_ring with en, vctl and the code pins from
@@ -90,7 +90,7 @@ def deck(inc, vdd, win, has_bias, tag):
     lines += [f".include {p}" for p in inc]
     lines += [f"Vdd vdd 0 {vdd}", f"Vddr vddr 0 {vdd}"]
     if has_bias:
-        lines += ["xbias vdd 0 vdd ib_cp ib ib_duty ib_cmp vpark lq_bias",
+        lines += ["xbias vdd 0 vdd ib_cp ib ib_duty ib_cmp vpark 0 0 lq_bias",
                   "Vcp ib_cp 0 0.7", "Vdu ib_duty 0 0.7", "Vcm ib_cmp 0 0.7"]
     else:
         lines += [f"Iib vdd ib {IB_RING}"]

@@ -51,10 +51,10 @@ Rref refsrc ref 50
 Bph 0 ph I = {kfb:.6e} * (v(vctl) - {VC0})
 Cph ph 0 1
 Rph ph 0 1e12
-Bfb fbsrc 0 V = {vdd / 2} * (1 + tanh(60 * sin(6.283185307 * ({FREF:.6e} * (time - 10n) + v(ph)))))
+Bfb fbsrc 0 V = {vdd / 2} * (1 + tanh(30 * sin(6.283185307 * ({FREF:.6e} * (time - 10n) + v(ph)))))
 * 50 ohm: isolates the steep behavioural source from the PFD's input (time steps at ff)
 Rfb fbsrc fb 50
-XB vdd 0 vdd ibcp ibr ibd ibm vpk lq_bias
+XB vdd 0 vdd ibcp ibr ibd ibm vpk 0 0 lq_bias
 Vrs rs 0 pwl(0 0 90.5n 0 90.6n {vdd})
 XP vdd 0 rs ref fb up upb dn dnb wide lq_pfd
 XC vdd 0 up upb dn dnb ibcp vdd vdd 0 0 vpk vctl vc1 lq_cp

@@ -10,12 +10,15 @@
 *   Icp*R still follows vdd at 0.76 %/%. A beta-multiplier current alone would give
 *   Icp*R ~ 1/(mu*R): +29 % / -23 % (R2).
 * vpark = vdd/2 from a divider of 4 kohm units (18 kohm, 1 pF: recovers from the pump buffer's
-*   input kick in ~20 ns); en=0 opens the divider (vpark then rises to vdd).
+*   input kick in ~20 ns); en=0 opens the divider (vpark then rises to vdd). pk_lo = 1 selects
+*   7/18 vdd (0.7 V at tt), pk_hi = 1 selects 11/18 vdd (1.1 V): two known park levels, so the band
+*   search can count the ring at two control voltages and measure kappa (second review, S3).
+*   The logic never sets both; if it does, vpark sits between the two taps.
 * Budget (tt): ib_cp 20 uA, ib_ring 40 uA, ib_duty 20 uA, ib_cmp 20 uA sourced into diode loads
 *   at 0.5-0.85 V; vpark 0.9 V; ib_ring gate pole <= 300 kHz; starts from 0 V; en=0 shuts it down.
 * Supply current (tt): 187 uA, of which 100 uA are the four outputs; 20 core, 10 ring reference,
 *   10 OTA, 20 Rb, 25 divider, ~1 start-up.
-.subckt lq_bias vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark
+.subckt lq_bias vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark pk_lo pk_hi
 
 * ---- enable inverter
 XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ minimum logic inverter
@@ -61,7 +64,8 @@ XITP tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ timer inverter
 XITN tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ timer inverter
 XMBY vbpr tmb vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ bypass (vgr ~0.45 V: NMOS passes it)
 
-* ---- divider: vdd - 9 units - vpark - 1 unit - vref - 8 units - switch - vss (vref = 4/9 vdd = 0.8 V, vpark = vdd/2)
+* ---- divider: vdd - 9 units - vp9 - 1 unit - vref - 8 units - switch - vss (vref = 4/9 vdd = 0.8 V, vp9 = vdd/2);
+*      d7 = 11/18 vdd and e1 = 7/18 vdd are the other two park levels
 XMDS dbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 $ en=0 cuts the divider; ~100 ohm vs 72 kohm (0.1 % of the share)
 XRD1 vdd d1 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1 $ 4 kohm units: 25 uA; 18 kohm at vpark, so the pump buffer's input kick dies in ~20 ns
 XRD2 d1 d2 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
@@ -71,8 +75,8 @@ XRD5 d4 d5 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD6 d5 d6 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD7 d6 d7 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD8 d7 d8 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
-XRD9 d8 vpark vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
-XRD10 vpark vref vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
+XRD9 d8 vp9 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
+XRD10 vp9 vref vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD11 vref e1 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD12 e1 e2 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD13 e2 e3 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
@@ -83,6 +87,24 @@ XRD17 e6 e7 vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XRD18 e7 dbot vss sky130_fd_pr__res_high_po_0p69 l=7.37 mult=1
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 $ 1 pF: filters the divider's noise (~4 MHz)
 XCPK vpark vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 $ 1 pF: with 18 kohm, vpark recovers from the pump buffer's input kick (~10 fC) in ~20 ns
+
+* ---- park level select (S3): three transmission gates from the taps to vpark
+XPLP plb pk_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ minimum inverter: pk_lo complement
+XPLN plb pk_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ minimum inverter
+XPHP phb pk_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ minimum inverter: pk_hi complement
+XPHN phb pk_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ minimum inverter
+XPM1 pmx pk_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ NOR(pk_lo, pk_hi) = mid selected: series pfets
+XPM2 pm pk_hi pmx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ NOR, second series pfet
+XPM3 pm pk_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ NOR pull-down
+XPM4 pm pk_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ NOR pull-down
+XPMIP pmb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 $ minimum inverter: mid complement
+XPMIN pmb pm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 $ minimum inverter
+XTMN vp9 pm vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 $ TG mid: ~3 kohm beside the tap's 18 kohm; DC carries no current
+XTMP vp9 pmb vpark vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 $ TG mid, pfet half (0.9 V needs both halves)
+XTLN e1 pk_lo vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 $ TG 0.7 V level
+XTLP e1 plb vpark vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 $ TG 0.7 V level, pfet half
+XTHN d7 pk_hi vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 $ TG 1.1 V level
+XTHP d7 phb vpark vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 $ TG 1.1 V level, pfet half
 
 * ---- V/R loop: OTA (NMOS pair, CM 0.8 V) forces vx = vref across Rb; MVR and the ib_cp output share vg
 XMNT tl vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 $ tail: copy of MN1, 10 uA

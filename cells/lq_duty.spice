@@ -1,19 +1,19 @@
 * lq_duty: lepus-quad duty adjuster between the ring (osc) and lq_div2 (ck/ckb).
-* Topology: four identical current-starved inverters A-B-C-D (strong pfet, nfet input in
-* series with an nfet starving source mirrored from ib), so each stage's falling edge is a
-* linear ramp: node A's fall carries osc's rising edge, node B's fall carries osc's falling
-* edge. The trim is a bank of binary nfet varactors on node A: gate on the node, source and
-* drain on t[k]. t[k]=0 leaves the unit inverted (full gate capacitance over A's ramp),
-* t[k]=1 turns it off, so a higher code takes load off A, advances osc's rising edge, and
-* lengthens ck's high time, by one step per code (linear: equal units, fixed ramp current).
-* Node B carries the same bank with 31 units on and 32 off (the code-32 state of A), so at
-* code 32 A and B are identical and ck keeps osc's duty. C and D repeat A and B bare, so
-* every edge is sensed by the same starved input and the starved falls of C and D cancel.
-* t6=1 switches a second diode in parallel with ib's diode: the ramp current halves and
-* the step doubles (below a 900 MHz ring). ck = D through two inverters; ckb = D through a
-* pass gate and one inverter (after B's sense pair X3, X4); a cross-coupled inverter pair aligns the two (skew <= 2 ps).
-* Budget: range >= +-7 % of the ring period, step <= 0.3 %, skew <= 2 ps, ~0.6 mW at 1.2 GHz.
-* osc input capacitance about 4 fF (stage A's gates).
+* Topology: two identical current-starved inverters A and B (strong pfet; nfet input in
+* series with an nfet starving source mirrored from ib), so each one's falling edge is a
+* linear ramp: A's fall carries osc's rising edge, B's fall carries osc's falling edge.
+* Chain: osc -> X0a, X0b -> A -> X1, X2 -> B -> X3, X4 -> split; X0b, X2, X4 are equal and
+* X1 = X3, so A and B see the same input edges and are sensed by the same load.
+* Trim: a binary bank of nfet varactors (gate on the node, source/drain to vss through a
+* switch of the same width) on each ramp node: A's bank has 64-code units on, B's has code
+* units on (inverse bits), so a higher code speeds A (osc's rise) and slows B (osc's fall):
+* ck's high time grows one step a code, linearly; off units float. At code 32 the two
+* banks are equal and ck keeps osc's duty. t6=1 switches a second diode in parallel with
+* ib's diode: the ramp current halves and the step doubles (below a 900 MHz ring).
+* Output: ck = x4 through two inverters, ckb = x4 through a pass gate and one inverter; a
+* cross-coupled inverter pair aligns them.
+* Budget: range >= +-7 % of the ring period, step <= 0.3 %, skew <= 2 ps, ~0.6 mW at 1.2 GHz
+* (this cut: ~1.1 mW, see the report). osc input capacitance about 5 fF (X0a's gates).
 .subckt lq_duty vdd vss osc ib t0 t1 t2 t3 t4 t5 t6 ck ckb
 * ---- bias: ib (20 uA from lq_bias) ends in diode XD1; t6 adds XD2 in parallel
 XD1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=1
@@ -36,16 +36,18 @@ XnI4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XpI5 tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XnI5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 * ---- input buffer X0a/X0b: A and B must see identical input edges, so osc is buffered
-* exactly as B's input is (X0b = X2). X0a is small: osc sees ~3 fF.
+* exactly as B's input is (X0b = X2). X0a's weak nfet (0.76) centres ck's duty at code 32
+* (the X0a/X1 edge difference otherwise gave 51.4 % at tt); osc sees ~5 fF.
 XpX0a x0a osc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
 XnX0a x0a osc vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 nf=1 m=1
 XpX0b x0b x0a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
 XnX0b x0b x0a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
-* ---- stage A: starved fall carries osc's rising edge (starving m=24: ~480 uA at t6=0)
-* pfet W=4: A's rise must stay fast so the code moves mainly the ramped fall
+* ---- stage A: starved fall carries osc's rising edge; starving m=22 (~440 uA at t6=0)
+* sets the step: 0.24 % ss, 0.27 % tt, 0.30 % ff of a 1200 MHz ring period
+* pfet W=8: A's rise (precharge) must finish within the half period at every code
 XpA na x0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=1
 XnA na x0b sa vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
-XsA sa ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=24
+XsA sa ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=22
 * trim bank on na, on while t[k]=0: unit = nfet varactor w=0.42 l=0.25 (gate on the node,
 * source/drain u to vss through a switch of the same width, binary m). An off unit floats.
 * switch W scales with the unit count: each unit's ramp current sees the same resistance
@@ -73,7 +75,7 @@ XnX2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
 * ---- stage B = stage A: its starved fall carries osc's falling edge
 XpB nb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=1
 XnB nb x2 sb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
-XsB sb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=24
+XsB sb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=22
 * trim bank on nb, the mirror of A's, on while t[k]=1 (code units on)
 XvB0 ub0 nb ub0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 m=1
 XvB1 ub1 nb ub1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 m=2

@@ -23,11 +23,14 @@
 *    Element values were set by simulation (per-segment fits of the period at vctl 0.9 V, ideal 40 uA).
 *  - MIM caps (cap_mim_m3_1): linear and symmetric in voltage (a MOS cap would load rise and fall
 *    differently and move the duty), well matched, and drawn over the switches.
-*  - Wire estimates Cw* on the stage nodes set the schematic near 0.65 of its bare speed at code 63.
+*  - Wire estimates Cw* (21 fF a node): the schematic runs at 0.63 of its bare speed at code 63, 0.75 at
+*    code 32, 0.88 at code 0 (tt, vctl 0.9 V).
 * Switches: NMOS, L=0.15, W ~ C/10 fF (one) or C/7 fF (two in series): R_on*C ~ 9 ps; min 0.42.
 * Budget: f(code 0, 0.9 V) <= 470 MHz, f(code 63, 0.9 V) >= 1570 MHz at tt, kappa ~ +8 %/V,
 * step ratio <= 2.0, ~1.5 mW at 1.2 GHz.  vctl sees two gates only (~15 fF).
 * Bench: benches/ring.py (all 64 codes at vctl 0.5/0.9/1.3 V with lq_bias).
+* Open: the bank is calibrated at tt; its bit-3 steps move at ss/ff (docs/failures/ring-corner-bit-weights.md),
+* and kappa spreads with R and ib_ring over corners (docs/failures/ring-kappa-over-corners.md).
 .subckt lq_ring vdd vss en vctl ib b0 b1 b2 b3 b4 b5 osc
 * ---- bias: ib diode, summing diode, control legs
 XMNIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 $ 40 uA at Vov ~0.15 V; L=0.3 for flicker
@@ -70,9 +73,9 @@ XPC0 pC vs vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=15 $ PMOS starver, 15x r
 XPC1 n3 n2 pC vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 $ switch, triode, drop << starver
 XNC1 n3 n2 nC vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ switch
 XNC0 nC vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=15 $ NMOS starver, 15x ref
-Cw1 n1 vss 13f $ wire estimate
-Cw2 n2 vss 13f $ wire estimate
-Cw3 n3 vss 13f $ wire estimate
+Cw1 n1 vss 21.0f $ wire estimate
+Cw2 n2 vss 21.0f $ wire estimate
+Cw3 n3 vss 21.0f $ wire estimate
 * ---- output buffer (osc low when en=0); drives lq_duty and lq_pre16, ~15 fF
 XPO1 o1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 $ small (light load on n3); P/N 3.6 sets the trip high, centring osc duty
 XNO1 o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
@@ -248,7 +251,7 @@ XC46 n1 tc24bn1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61 $ 6.19 fF boundary 24 t
 XS68 tc24bn1 h24 vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 $ cancels the level-24 turn-on step (h24)
 XC47 n2 tc44bn2 sky130_fd_pr__cap_mim_m3_1 w=1.403 l=1.403 $ 4.82 fF boundary 44 trim on n2 only (3x)
 XS69 tc44bn2 h44 vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 $ cancels the level-44 turn-on step (h44)
-XC48 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 $ 20.35 fF fixed: sets f(63) with the starvers at their power budget
-XC49 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 $ 20.35 fF fixed: sets f(63) with the starvers at their power budget
-XC50 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 $ 20.35 fF fixed: sets f(63) with the starvers at their power budget
+XC48 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335 $ 12.35 fF fixed: sets f(63) with the starvers at their power budget
+XC49 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335 $ 12.35 fF fixed: sets f(63) with the starvers at their power budget
+XC50 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335 $ 12.35 fF fixed: sets f(63) with the starvers at their power budget
 .ends lq_ring

@@ -2,10 +2,11 @@
 * ($SIGNOFF_NETLIST) first, then this file. Ports: supplies, the 50 MHz reference, the four
 * outputs (each loaded by 250 fF outside), then the control pins from the logic and the pins
 * the logic reads.
+* pk_lo / pk_hi select the park level (0.7 / 1.1 V at tt, else 0.9 V) for kappa counts.
 * en starts the bias; ring_en starts the ring once the bias has settled (the sequencer's order).
 .subckt lq_top vdd vss ref i ib q qb en ring_en park rstb b0 b1 b2 b3 b4 b5 n0 n1 n2 n3
-+ t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pre_en cmp_clk wide p0 p1 p2 p3 dec
-xbias vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark lq_bias
++ t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pk_lo pk_hi pre_en cmp_clk wide p0 p1 p2 p3 dec
+xbias vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark pk_lo pk_hi lq_bias
 xpfd  vdd vss rstb ref fb up upb dn dnb wide lq_pfd
 xcp   vdd vss up upb dn dnb ib_cp itrim0 itrim1 itrim2 park vpark vctl vc1 lq_cp
 xlpf  vctl vc1 vss lq_lpf

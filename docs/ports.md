@@ -1,7 +1,7 @@
 # lepus-quad: ports and electrical conventions of the analog blocks
 
 Every analog block is one hand-written SPICE subcircuit in `cells/NAME.spice`, ports in the order
-below (the architecture's order; `lq_div2` appends one port, see there). Devices are the kit's
+below (the architecture's order; `lq_bias` and `lq_div2` append ports, see there). Devices are the kit's
 `sky130_fd_pr__nfet_01v8` and `__pfet_01v8` (bodies at vss and vdd), `__res_high_po_0p35` (or a
 wider kin) and `__cap_mim_m3_1`. Wire loads that the drawing will add are marked capacitors named
 `Cw...` with the comment `* wire estimate`.
@@ -24,13 +24,13 @@ Nominal values at tt:
 | ib_duty | 20 uA | lq_duty `ib` | |
 | ib_cmp | 20 uA | none yet: the StrongARM first cut needs no bias and `lq_cmp` has no bias port | left open, its output device then carries no current |
 
-`vpark` is a voltage output, 0.9 V at tt (a share of vdd on matched resistors); the pump's buffer
-drives the filter to it, so `vpark` may be high-impedance.
+`vpark` is a voltage output, 0.9 V at tt (a share of vdd on matched resistors; 0.7 or 1.1 V with
+`pk_lo` or `pk_hi`); the pump's buffer drives the filter to it, so `vpark` may be high-impedance.
 
 ## Blocks
 | block | ports | conventions |
 |---|---|---|
-| lq_bias | vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark | en=1 runs; starts from 0 V |
+| lq_bias | vdd vss en ib_cp ib_ring ib_duty ib_cmp vpark pk_lo pk_hi | en=1 runs; starts from 0 V; pk_lo=1 parks at 7/18 vdd (0.7 V), pk_hi=1 at 11/18 vdd (1.1 V), neither at vdd/2: two known levels for a kappa count (second review S3; the two pins are appended to the architecture's list) |
 | lq_pfd | vdd vss rstb ref fb up upb dn dnb wide | rising edges; rstb=0 holds up=dn=0; the flops' clock nets after the matched input stages are named `refs` and `fbs` (the loop bench probes them); `wide` is high in a cycle where up or dn lasts longer than about 1 ns |
 | lq_cp | vdd vss up upb dn dnb ib itrim0 itrim1 itrim2 park vpark vctl vc1 | Icp = 100 uA x (5+itrim)/8 (itrim=3: 100 uA); up pushes current into vctl; park=1 opens the switches and the buffer drives vctl and vc1 to vpark; park=0 leaves vc1 to the filter |
 | lq_lpf | vctl vc1 vss | R (res_high_po) from vctl to vc1, C1 (mim) from vc1 to vss, C2 from vctl to vss |
@@ -42,4 +42,4 @@ drives the filter to it, so `vpark` may be high-impedance.
 | lq_pre16 | vdd vss en osc p0 p1 p2 p3 | counts ring edges modulo 16 (p3 = f/16); en=0 stops it cleanly so p[3:0] can be read |
 | lq_qdet | vdd vss i q ib qb xp xn | xp = RC-filtered XOR(i, q), xn = RC-filtered XNOR; all four pins loaded alike |
 | lq_cmp | vdd vss clk inp inn dec | StrongARM, decides on clk's rising edge; dec = 1 when inp > inn, held until the next decision |
-| lq_top | analog top, instances only | see `cells/lq_top.spice` |
+| lq_top | vdd vss ref i ib q qb, then the control pins and the pins the logic reads | instances only; `en` starts the bias, `ring_en` the ring; see `cells/lq_top.spice` |
