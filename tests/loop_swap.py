@@ -63,7 +63,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--steps", type=int, nargs="*", default=list(range(len(SWAP_ORDER) + 1)))
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--t-stop-us", type=float, default=2.0)
+    ap.add_argument("--t-stop-us", type=float, default=1.5)
     a = ap.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not os.environ.get("SIGNOFF_NETLIST"):
