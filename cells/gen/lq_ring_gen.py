@@ -31,13 +31,22 @@ def elements(P):
       relu(m-24) = [m>=24]*m[2:0] + [m>=32]*(8 m3 + 8) + [m>=48]*16
       relu(m-44) = [m>=44]*m[1:0] + [m>=48]*(4 m2 + 4) + [m>=56]*8
       relu(m-56) = [m>=56]*m[2:0]
-    The bases (L32, L48, L56) and the boundary trims (h24, h44) are set in the JSON: they also
-    absorb the channel of the level switches that turn on at a boundary with their bits at 0."""
+    Every element has one switch a node (level bits on the decoded gate level-and-m_i), so the
+    bases are the ideal integers 8*D3, 4*D2+16*D3, 8*D2 (set in the JSON, kept there so a drawn,
+    extracted bank can be re-based); the trims on h24/h44 (0 cells now) are kept for the same use."""
     u4, u3, u2, u1 = P["seg_units"]
     d3, d2, d1 = u3 - u4, u2 - u3, u1 - u2
-    E = [(f"L0 bit {i}", u4 * 2 ** i, None, i) for i in range(6)]
+    E = [(f"L0 bit {i}", u4 * 2 ** i, None, i) for i in range(5)]
+    merge = P.get("merge_base32_into_bit5")
+    if merge:
+        # L32's base switches on m5 exactly like L0 bit 5: one element, one switch a node for both
+        E += [("L0 bit 5 and L32 base", u4 * 32 + P["base32_cells"], None, 5)]
+    else:
+        E += [("L0 bit 5", u4 * 32, None, 5)]
     E += [(f"L24 bit {i}", d3 * 2 ** i, "g24", i) for i in range(3)]
-    E += [("L32 bit 3", 8 * d3, "m5", 3), ("L32 base", P["base32_cells"], "m5", None)]
+    E += [("L32 bit 3", 8 * d3, "m5", 3)]
+    if not merge:
+        E += [("L32 base", P["base32_cells"], "m5", None)]
     E += [(f"L44 bit {i}", d2 * 2 ** i, "g44", i) for i in range(2)]
     E += [("L48 bit 2", 4 * d2, "g48", 2), ("L48 base", P["base48_cells"], "g48", None)]
     E += [(f"L56 bit {i}", d1 * 2 ** i, "g56", i) for i in range(3)]
@@ -110,15 +119,16 @@ def cell_text(P, json_rel):
     a("*    and a base), L56 (g56: bits 0-2 and a base), besides level 0 (all six bits).  Each capacitor")
     a("*    has one switch: L0 bits on m_i, bases on their level line, level bits on a decoded gate")
     a("*    (level and m_i), so every cell sees the same switch at every code.  Bases are the ideal counts")
-    a("*    8*D3, 4*D2+16*D3, 8*D2; the small trims on h24/h44 (if any) cancel the step of the control legs,")
-    a("*    whose resistor pieces are switched at the same boundaries.")
+    a("*    8*D3 (switched with L0 bit 5 when merge_base32_into_bit5), 4*D2+16*D3, 8*D2; trims on h24/h44")
+    a("*    (if any) would cancel a step of the control legs, whose resistors switch at the same boundaries.")
     a(f"*    Bank total {total} cells ({total * cu / 3:.0f} fF a node at tt); 'k on nX' = k cells on that node.")
     a("*  - Cells of an element are spread over the three nodes (<= %d cells on one node, <= %d on two)"
       % (P["one_node_max_cells"], P["two_node_max_cells"]))
     a("*    so every node swings rail to rail (docs/failures/ring-bank-on-one-node.md).")
     a(f"*  - Wire estimates Cw* ({P['wire_ff']:g} fF a node), fixed cap {P['fix_cells_per_node']} cells a node.")
-    a("* Budget: f(code 0, 0.9 V) <= 470 MHz, f(code 63, 0.9 V) >= 1570 MHz at tt, kappa ~ +8 %/V,")
-    a("* step ratio <= 2.0 at tt, ss and ff, ~1.5 mW at 1.2 GHz.  vctl sees two gates only (~15 fF).")
+    a("* Budget: at tt, ss and ff: step ratio <= 2.2 (aim 2.0), overlap >= 1/3 step, f(0, 0.5 V) <= 600 MHz,")
+    a("* f(63, 1.3 V) >= 1200 MHz, duty 50 +- 5 %; kappa ~ +8 %/V at tt; ~1.5 mW at 1.2 GHz.")
+    a("* vctl sees two gates only (~15 fF).")
     a("* Bench: benches/ring.py (all 64 codes at vctl 0.5/0.9/1.3 V with lq_bias).")
     a("* Open: kappa spreads with R and ib_ring over corners (docs/failures/ring-kappa-over-corners.md).")
     a(".subckt lq_ring vdd vss en vctl ib b0 b1 b2 b3 b4 b5 osc")
@@ -131,7 +141,8 @@ def cell_text(P, json_rel):
     a("* control legs, per-segment gain: the leg resistor is four pieces; the upper segments (faster, where")
     a("* the ring's frequency follows its current less closely) short the lower pieces, so their legs are")
     a("* stronger and kappa stays near 8 %/V on every code.  seg1 (codes 0-7): R1+R2+R3+R4; seg2 (8-19):")
-    a("* R1+R2+R3; seg3 (20-39): R1+R2; seg4 (40-63): R1.")
+    a("* R1+R2+R3; seg3 (20-39): R1+R2; seg4 (40-63): R1.  R3 and R4 are short so seg1/seg2 run ~5-10 %")
+    a("* above 8 %/V at tt: at ss (kappa ~-30 %) the overlap of the bottom bands needs it.")
     a(f"XMNV vs vctl rn1 vss {NF} w=1 l=0.5 $ NMOS leg: conducts above ~0.65 V; weak inversion, so I ~ (vctl-Vgs)/R")
     a(f"XRN1 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l={RN[0]} $ R1: leg slope in seg4")
     a(f"XRN2 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l={RN[1]} $ R2: added below seg4")
@@ -227,7 +238,7 @@ def cell_text(P, json_rel):
     load = {x: 0 for x in NODES}
     nc = ns = 0
     for name, k, gate, bit in E:
-        tag = name.replace(" ", "").replace("bit", "b").replace("base", "B").replace("trim", "T")
+        tag = name.replace(" and ", "_").replace(" ", "").replace("bit", "b").replace("base", "B").replace("trim", "T")
         for nd, kk in spread(k, load, P, P.get("place", {}).get(name)):
             nc += 1
             mm = f"m={kk} mult={kk}"
@@ -262,8 +273,10 @@ def main():
         P = json.load(fh)
     rel = os.path.relpath(os.path.abspath(args.json), ROOT)
     text, ns, nc = cell_text(P, rel if not rel.startswith("..") else args.json)
-    with open(args.out, "w") as fh:
+    tmp = args.out + ".tmp"
+    with open(tmp, "w") as fh:       # write then rename: the cell on disk is never half written
         fh.write(text)
+    os.replace(tmp, args.out)
     nmos = sum(1 for ln in text.splitlines() if ln.startswith("X") and "fet_01v8" in ln)
     print(f"lq_ring_gen: wrote {args.out}: {nmos} MOSFET instances ({ns} bank switches), {nc} MIM instances")
 

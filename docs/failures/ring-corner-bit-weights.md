@@ -1,16 +1,20 @@
-# lq_ring: bank steps calibrated at tt break at ss and ff (open)
+# lq_ring: bank steps calibrated at tt break at ss and ff (closed in iteration 2)
 
 - Symptom: ring bench, bank calibrated at tt (step ratio 1.95 at tt): at ss the steps where code
-  bit 3 flips (c = 7, 15, 23, 31, ...) shrink to 0.2-0.8 of their tt share (step ratio 6.3, least
-  overlap 0.10); at ff they grow to 1.2-2.0 of it (step ratio 3.2).
-  `signoff sim benches/blocks.toml ring --corner ss` / `--corner ff`.
-- Cause (diagnosed, not yet fixed): the bank's low bits are not built like its high bits. The
-  three LSB-side capacitors sit on one node at 3x, several small switches are at the 0.42 um
-  floor (their junction/channel residual is a larger share of their capacitor), and level caps
-  see two switches in series (level switch channel in the residual) where level-0 caps see one.
-  The tt calibration hides these structural differences; MIM (+-11 % with the cap corner) and
-  device parasitics move differently over the corners, so the hidden ratios come back.
-  Confirmed not temperature: tt models at 105 C keep the tt steps (scratch /tmp/ring/it105).
-- Fix (planned): build every bank capacitor from one unit cell (MIM + its own switch chain)
-  repeated with m=, the same on all three nodes, so every weight is a whole number of identical
-  units and scales alike at every corner; re-run the tt calibration only for the re-basing caps.
+  bit 3 flips (c = 7, 15, 23, 31, ...) shrink to 0.2-0.8 of their tt share (step ratio 5.85, least
+  overlap 0.115); at ff they grow (step ratio 3.29).
+  `signoff sim signoff/lepus_quad.toml ring --corner ss` / `--corner ff` (iteration 1 cell).
+- Cause (found in iteration 2): the MIM model is C = Ca (w + dw)(l + dw) with dw = 0.15 um at tt,
+  0.245 um at ss (Ca 2.23 fF/um2) and 0.055 um at ff (Ca 1.78 fF/um2), so a small MIM moves more
+  than a large one: the 1.1 um caps of the low bits +29 % at ss / -24 % at ff, the 3.6 um caps of
+  bit 5 +17 % / -15 %.  The bank's weights are differences of nearly equal sums (bit 3 against
+  bits 0-2 plus one unit), so a 5-10 % ratio error removes or doubles a step.  Temperature does
+  not enter (tt models at 105 C kept the tt steps, /tmp/ring/it105).
+- Fix: every bank capacitor is a whole number of one unit cell (MIM 1.06 x 1.06 um + one
+  0.42/0.15 NMOS), one instance per stage node with m = mult = cells (cells/gen/lq_ring_gen.py).
+  That alone was not enough; three more causes showed up and have their own notes:
+  ring-level-switch-residual.md (two switches in series), ring-nand-node-weight.md (stage B
+  unlike A and C), ring-bit-node-placement.md (where the small bits sit).
+- Runs (scratch, /tmp/ring2/run.py, real lq_bias, 64 codes at vctl 0.9 V, tt/ss/ff):
+  c1 (unit cells only) ratio 4.7 / 11.0 / 5.8; c8 (all four fixes) 1.95 / 2.02 / 1.95.
+  Bench figures of the landed cell: see the report of iteration 2 and ring-kappa-over-corners.md.

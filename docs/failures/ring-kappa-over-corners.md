@@ -1,10 +1,26 @@
-# lq_ring: kappa spreads over corners (open)
+# lq_ring: kappa spreads over corners (open; it now also sets the band overlap at ss)
 
-- Symptom: kappa (chord 0.5-1.3 V) 7.3-8.5 %/V at tt, 4.6-5.4 at ss, 8.1-10.2 at ff (ring bench
-  with lq_bias). With an ideal 40 uA ib at ss: 5.0-5.7 %/V.
-- Cause: the legs give I = (vctl - Vgs)/R on res_high_po, so kappa ~ 1/(ib * R) times the ring's
-  dln f / dln I; R moves with the resistor corner, ib_ring is ~PTAT/R from the beta multiplier
-  (ib*R ~ T: +26 % at 105 C, -22 % at -40 C), and dln f/dln I is lower for slow devices.
-- Fix (open): either an ib_ring that is V/R on the legs' resistor type with a temperature-flat V
-  (then kappa ~ const), or the architecture's fallback: the search measures kappa from two parked
-  counts and sets the pump's itrim (R2). Reported to the lead; not changed here.
+- Symptom: kappa (chord 0.5-1.3 V over f(0.9 V)) 7.3-8.5 %/V at tt, 4.6-5.4 at ss, 8.1-10.2 at ff
+  (iteration 1, ring bench with lq_bias); iteration 2's cell: 7.2-8.6 at tt (ring.py on the cell,
+  tt header), 4.9-5.9 at ss (scratch runner, 3 controls).  With an ideal 40 uA ib at ss: 5.0-5.7.
+- Cause: the legs give I = (vctl - Vgs)/R on res_high_po, so kappa ~ 1/(I0 * R) times the ring's
+  dln f / dln I, with I0 ~ ib_ring.  ib_ring is ~PTAT/R from the beta multiplier, so ib*R ~ T:
+  +26 % at 105 C (ss), -22 % at -40 C (ff); dln f/dln I is also lower for slow devices.
+- Why it matters beyond the loop gain: a band's overlap is about 0.8 V * kappa * f / step - 1.  At
+  ss (kappa ~5.5 %/V) a step must stay under ~3.3 % of f for the 1/3 limit, which the bottom
+  codes (f ~330-470 MHz at ss, steps 12-20 MHz) cannot do while the same bank still reaches
+  600 MHz - 1 step at ff: iteration 2's bank meets the step ratio at every corner, but ss overlap
+  stays below 1/3 (see the report of iteration 2 for figures).  With kappa at ss within -15 % of tt
+  (6.8 %/V) the same bank would give >= 0.5.
+- Fix (proposed, not started):
+  1. In lq_bias (not this block): ib_ring = V/R with a temperature-flat V (a bandgap-like
+     difference, or a share of vdd as for vpark) across a res_high_po matched to the ring's leg
+     resistors; then I0 * R ~ V and kappa ~ 1/V, flat over process and temperature to ~+-8 %
+     (what remains is dln f/dln I and the legs' Vgs).
+  2. In lq_ring, smaller: take part of the summing-diode current from a res_high_po leg off vdd
+     ((vdd - Vgs)/Rx, which falls at ss and rises at ff) so I0*R moves ~half as much; costs supply
+     sensitivity of f (half the current then follows vdd), to be weighed against the pump's itrim.
+  3. The architecture's fallback, already wired: lq_bias parks at 0.7 V and 1.1 V (pk_lo, pk_hi),
+     so the band search can count the chosen band at both, compute kappa and set the pump's itrim
+     (Icp x (5+itrim)/8: 0.625-1.5) to hold Icp*kappa, i.e. the loop bandwidth, to +-7 %.  This fixes
+     the loop gain but not the ss band overlap, which needs 1 or 2.

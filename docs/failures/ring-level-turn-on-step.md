@@ -11,3 +11,6 @@
 - Fix: level switch at the cap, and two small trim capacitors on h24 = not g24 and h44 = not g44
   (on just above the boundaries) that cancel the turn-on step.
 - Runs: /tmp/ring/cal2.py iterations (q3..q5), tt.
+- Iteration 2: superseded.  The turn-on step came from the level switch in series with each level
+  cap; with one switch per capacitor (decoded gates, ring-level-switch-residual.md) there is no
+  such step and the h24/h44 trims are gone (JSON trim counts 0).

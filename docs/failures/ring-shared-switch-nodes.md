@@ -14,3 +14,5 @@
 - Runs: `signoff sim benches/blocks.toml ring --corner tt` (first cut, table in
   build/signoff/blocks.sim.ring/spec/ring/tt/ring_table.csv); scratch calibration runs
   /tmp/ring/cal/ (cal.py).
+- Iteration 2: still holds; every capacitor keeps its own switch.  The only sharing is L0 bit 5
+  with the L32 base, which switch on the same gate (m5) at every code, so they are one element.
