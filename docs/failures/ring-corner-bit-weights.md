@@ -17,4 +17,7 @@
   unlike A and C), ring-bit-node-placement.md (where the small bits sit).
 - Runs (scratch, /tmp/ring2/run.py, real lq_bias, 64 codes at vctl 0.9 V, tt/ss/ff):
   c1 (unit cells only) ratio 4.7 / 11.0 / 5.8; c8 (all four fixes) 1.95 / 2.02 / 1.95.
-  Bench figures of the landed cell: see the report of iteration 2 and ring-kappa-over-corners.md.
+- Landed cell (seg units 1/2/4/6, 5 fixed cells a node, stronger seg-1/2 legs), ring bench
+  `signoff sim signoff/lepus_quad.toml ring --corner C`: step_ratio 1.981 (tt), 2.144 (ss),
+  1.974 (ff); overlap_steps 1.026 / 0.3675 / 1.511.  ss is the tightest corner for both: see
+  ring-kappa-over-corners.md for why ss overlap and ratio cannot reach the 2.0 / 0.5 aims here.

@@ -1,17 +1,20 @@
 # lq_ring: kappa spreads over corners (open; it now also sets the band overlap at ss)
 
 - Symptom: kappa (chord 0.5-1.3 V over f(0.9 V)) 7.3-8.5 %/V at tt, 4.6-5.4 at ss, 8.1-10.2 at ff
-  (iteration 1, ring bench with lq_bias); iteration 2's cell: 7.2-8.6 at tt (ring.py on the cell,
-  tt header), 4.9-5.9 at ss (scratch runner, 3 controls).  With an ideal 40 uA ib at ss: 5.0-5.7.
+  (iteration 1, ring bench with lq_bias).  Iteration 2's cell (`signoff sim signoff/lepus_quad.toml
+  ring --corner C`): 7.13-8.82 at tt, 4.92-6.22 at ss, 6.60-10.90 at ff: still about -30 % / +20 %
+  around tt at a fixed code (budget +-15 %).  With an ideal 40 uA ib at ss: 5.0-5.7 (iteration 1).
 - Cause: the legs give I = (vctl - Vgs)/R on res_high_po, so kappa ~ 1/(I0 * R) times the ring's
   dln f / dln I, with I0 ~ ib_ring.  ib_ring is ~PTAT/R from the beta multiplier, so ib*R ~ T:
   +26 % at 105 C (ss), -22 % at -40 C (ff); dln f/dln I is also lower for slow devices.
 - Why it matters beyond the loop gain: a band's overlap is about 0.8 V * kappa * f / step - 1.  At
   ss (kappa ~5.5 %/V) a step must stay under ~3.3 % of f for the 1/3 limit, which the bottom
   codes (f ~330-470 MHz at ss, steps 12-20 MHz) cannot do while the same bank still reaches
-  600 MHz - 1 step at ff: iteration 2's bank meets the step ratio at every corner, but ss overlap
-  stays below 1/3 (see the report of iteration 2 for figures).  With kappa at ss within -15 % of tt
-  (6.8 %/V) the same bank would give >= 0.5.
+  600 MHz - 1 step at ff.  Iteration 2 first had ss overlap -0.05 with an even-step bank (scratch
+  c8), then 0.255 with a smaller seg-1 unit (c10); the landed cell shortens the seg-1/seg-2 leg
+  pieces (kappa there +5-10 % at tt, 8.1-8.8 %/V) to reach 0.3675 at ss, and gives up R1's
+  f(0, 0.9 V) <= 600 MHz - 1 step at ff (615.7 MHz; f(0, 0.5 V) stays <= 600).  With kappa at ss
+  within -15 % of tt the same bank would give >= 0.6 at ss and room for the R1 margin.
 - Fix (proposed, not started):
   1. In lq_bias (not this block): ib_ring = V/R with a temperature-flat V (a bandgap-like
      difference, or a share of vdd as for vpark) across a res_high_po matched to the ring's leg
