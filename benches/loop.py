@@ -6,7 +6,8 @@ gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST: the cells), 
    binary search of the code at vctl = 0.9 V, the nearer of c and c+1, then vctl for 1200 MHz
    interpolated between 0.7 and 1.1 V in that band;
 2. runs a 43 ns pre-run of the whole deck to find when the first feedback edge reaches the PFD's
-   flops after release, and the reference's delay from its pin to the flops;
+   flops after release, and the reference's delay from its pin to the flops (the pre-run's
+   reference has one edge, 30 ns after release, so no pump pulse moves that first edge);
 3. runs the whole deck (cells/lq_top.spice: bias, PFD, pump, filter, ring, duty, div2, four
    buffers on 250 fF, NDIV, prescaler stopped, detector and comparator idle) from that preset with
    the reference, through 50 ohm with 300 ps edges, placed 1 ns ahead of the first feedback edge
@@ -55,7 +56,7 @@ def main():
         pre = os.path.join(folder, "pre")
         ld.run_ngspice(pre, "loop.sp", ld.loop_deck(inc, vdd, code, NDIV, vctl0, T_REL,
                                                      T_REL + 30e-9, T_REL + 33e-9, TMAX,
-                                                     "lepus-quad loop pre-run"))
+                                                     "lepus-quad loop pre-run", single_edge=True))
         t_fb1, d_ref = ld.first_fb_edge(pre, vdd, T_REL)
         ref_first = t_fb1 - 1e-9 - d_ref
         if ref_first < T_REL + 1e-9:

@@ -96,20 +96,27 @@ TOP_PINS = ("vdd 0 ref i ib q qb en ring_en park rstb b0 b1 b2 b3 b4 b5 n0 n1 n2
             "t0 t1 t2 t3 t4 t5 t6 itrim0 itrim1 itrim2 pk_lo pk_hi pre_en cmp_clk wide p0 p1 p2 p3 dec")
 
 
-def loop_deck(includes, vdd, code, ndiv, vctl0, t_rel, ref_first, t_stop, tmax, title):
+def loop_deck(includes, vdd, code, ndiv, vctl0, t_rel, ref_first, t_stop, tmax, title,
+              single_edge=False):
     """The whole loop: lq_top with 250 fF on each output, the reference through 50 ohm with
     300 ps edges (rising edges cross vdd/2 at the source at ref_first + k 20 ns), the bias on
     from the operating point, ring_en rising at 1 ns, the PFD,
-    div2 and NDIV released at t_rel, vctl and vc1 preset to vctl0."""
+    div2 and NDIV released at t_rel, vctl and vc1 preset to vctl0. With single_edge (the
+    pre-run), the reference has one rising edge, at ref_first, so that no reference edge
+    between release and the first feedback edge pumps vctl and moves that edge."""
     inc = "\n".join(f".include {p}" for p in includes)
     tr = 300e-12
     # the reference: a pulse train whose rising edges cross vdd/2 at the source at ref_first
     # + k TREF (k may be negative: edges before release are ignored by the PFD in reset)
     td = (ref_first - tr / 2) % TREF
+    if single_edge:
+        src = f"PWL(0 0 {ref_first - tr / 2:.6e} 0 {ref_first + tr / 2:.6e} {vdd:g})"
+    else:
+        src = f"PULSE(0 {vdd:g} {td:.6e} {tr:g} {tr:g} {TREF / 2 - tr:.6e} {TREF:.6e})"
     return f"""* {title}
 {inc}
 Vdd vdd 0 {vdd:g}
-Vsrc refsrc 0 PULSE(0 {vdd:g} {td:.6e} {tr:g} {tr:g} {TREF / 2 - tr:.6e} {TREF:.6e})
+Vsrc refsrc 0 {src}
 Rsrc refsrc ref 50
 Ven en 0 {vdd:g}
 Vringen ring_en 0 PWL(0 0 1n 0 1.05n {vdd:g})

@@ -45,7 +45,7 @@ def run_step(step, base, header, vdd, t_stop):
     pre = os.path.join(folder, "pre")
     ld.run_ngspice(pre, "loop.sp", ld.loop_deck(inc, vdd, code, NDIV, vctl0, t_rel,
                                                t_rel + 30e-9, t_rel + 33e-9, 10e-12,
-                                               f"loop pre-run, step {step}"))
+                                               f"loop pre-run, step {step}", single_edge=True))
     t_fb1, d_ref = ld.first_fb_edge(pre, vdd, t_rel)
     ref_first = t_fb1 - 1e-9 - d_ref      # reference 1 ns ahead of the first feedback edge
     if ref_first < t_rel + 1e-9:
