@@ -11,6 +11,7 @@ import time
 import numpy as np
 
 FREF = 50e6          # reference, Hz
+T_SETTLE = 30e-9     # the ring's first cycles after ring_en run up to 1 % fast: measure after this
 TREF = 1.0 / FREF
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
@@ -183,7 +184,8 @@ def first_fb_edge(folder, vdd, t_rel):
 
 
 def ring_deck(includes, vdd, code, vctl, t_stop, title):
-    """The ring with its real bias alone, for the preset search: frequency at one code and vctl."""
+    """The ring with its real bias alone, for the preset search: frequency at one code and vctl,
+    over 10 cycles from T_SETTLE after ring_en rises."""
     inc = "\n".join(f".include {p}" for p in includes)
     bits = "\n".join(f"Vb{k} b{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(6))
     return f"""* {title}
@@ -203,8 +205,8 @@ Cosc osc 0 15f
 .tran 2p {t_stop:g} 0 10p
 .control
 run
-meas tran t1 when v(osc)={vdd / 2:g} rise=4
-meas tran t2 when v(osc)={vdd / 2:g} rise=14
+meas tran t1 when v(osc)={vdd / 2:g} td={T_SETTLE:g} rise=1
+meas tran t2 when v(osc)={vdd / 2:g} td={T_SETTLE:g} rise=11
 let fmhz = 10 / (t2 - t1) / 1e6
 echo "fmhz $&fmhz"
 .endc
@@ -213,7 +215,7 @@ echo "fmhz $&fmhz"
 
 
 def ring_freq(folder, includes, vdd, code, vctl):
-    text = run_ngspice(folder, "ring.sp", ring_deck(includes, vdd, code, vctl, 40e-9,
+    text = run_ngspice(folder, "ring.sp", ring_deck(includes, vdd, code, vctl, T_SETTLE + 40e-9,
                                                     f"preset search: code {code}, vctl {vctl}"),
                        timeout_s=600)
     for line in text.splitlines():
