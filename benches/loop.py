@@ -4,7 +4,7 @@ A command bench of signoff/lepus_quad.toml with every leaf in `cell`. At the cor
 gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST: the cells), it
 1. finds the preset that band search and park would leave: the ring with its real bias alone,
    binary search of the code at vctl = 0.9 V, the nearer of c and c+1, then vctl for 1200 MHz
-   interpolated between 0.7 and 1.1 V in that band;
+   from a parabola through f at 0.7, 0.9 and 1.1 V in that band;
 2. runs a 43 ns pre-run of the whole deck to find when the first feedback edge reaches the PFD's
    flops after release, and the reference's delay from its pin to the flops (the pre-run's
    reference has one edge, 30 ns after release, so no pump pulse moves that first edge);

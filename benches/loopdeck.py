@@ -226,8 +226,8 @@ def ring_freq(folder, includes, vdd, code, vctl):
 
 def find_preset(folder, includes, vdd, f_target_mhz):
     """What the band search and park would leave: the nearest code at vctl = 0.9 V (binary
-    search, then the nearer of c and c+1), then vctl for f_target by interpolating f(vctl)
-    between 0.7 and 1.1 V in that band."""
+    search, then the nearer of c and c+1), then vctl for f_target from a parabola through
+    f(0.7), f(0.9) and f(1.1 V) in that band."""
     lo, hi = 0, 63
     cache = {}
 
@@ -247,6 +247,13 @@ def find_preset(folder, includes, vdd, f_target_mhz):
         else:
             hi = mid
     code = lo if abs(f(lo) - f_target_mhz) <= abs(f(hi) - f_target_mhz) else hi
-    fa, fb = f(code, 0.7), f(code, 1.1)
-    vctl = 0.7 + (f_target_mhz - fa) * 0.4 / (fb - fa)
+    # f(vctl) bends (the control legs turn on and off), so a parabola through 0.7, 0.9 and 1.1 V;
+    # a straight chord from 0.7 to 1.1 V left the preset 38 mV off at tt
+    vs = [0.7, 0.9, 1.1]
+    p = np.polyfit(vs, [f(code, v) for v in vs], 2)
+    roots = [r.real for r in np.roots([p[0], p[1], p[2] - f_target_mhz])
+             if abs(r.imag) < 1e-9 and 0.4 <= r.real <= 1.4]
+    if not roots:
+        raise BenchError(f"no control voltage gives {f_target_mhz} MHz in band {code}")
+    vctl = min(roots, key=lambda r: abs(r - 0.9))
     return code, vctl, cache

@@ -8,8 +8,8 @@ yet; the issue or list that holds it is named. Figures name the run that made th
 
 | finding | test or run | status |
 |---|---|---|
-| R1 range margin at the parked control and after extraction | ring bench at tt, ss, ff prints `f0_park_mhz`, `f63_park_mhz` beside the range rows; range and step rows on the extracted ring | first-cut ring (ring bench, `make sim-ring CORNER=..`): f(0, 0.9 V) 466.7 / 382.8 / 584.4 MHz and f(63, 0.9 V) 1577 / 1338 / 1926 MHz at tt / ss / ff, so ss finds 1200 MHz + 1 step and ff 600 MHz - 1 step (ff by 2 MHz). Open: step ratio and overlap at ss and ff (pending), and the extracted ring (layout issue) |
-| R2 loop-gain spread through Icp·R | bias bench prints `icp_r_v` at each corner (`make sim-bias CORNER=..`); model bandwidth and margin rows | block part met: bias bench `icp_r_v` 3.233 / 3.247 / 3.262 V at tt / ss / ff (+0.4 / +0.9 %). Open: kappa spreads about +-35 % over corners (ring bench), against +-15 %; bandwidth rows wait for the model; the two park levels for a kappa count are built (S3) |
+| R1 range margin at the parked control and after extraction | ring bench at tt, ss, ff prints `f0_park_mhz`, `f63_park_mhz` beside the range rows; range and step rows on the extracted ring | schematic part: the ring rows are met at tt, ss and ff (README); f(63, 0.9 V) at ss is 1301 MHz, above 1200 MHz + 1 step; f(0, 0.9 V) at ff is 615.7 MHz, above R1's 600 MHz - 1 step (about 583 MHz), so that margin is still open (the range row itself holds: f_low 585.4 MHz at ff). Open: the extracted ring (layout issue) |
+| R2 loop-gain spread through Icp·R | bias bench prints `icp_r_v` at each corner (`make sim-bias CORNER=..`); model bandwidth and margin rows | block part met: bias bench `icp_r_v` 3.233 / 3.247 / 3.262 V at tt / ss / ff (+0.4 / +0.9 %). Open: kappa spreads from 4.9 %/V at ss to 10.9 %/V at ff (ring bench), against +-15 %; bandwidth rows wait for the model; the two park levels for a kappa count are built (S3) |
 | R3 frequency-count lock detector calls a slipping loop locked | PFD `wide` output (pfd bench `wide_threshold_ns`); logic bench case with a slipping loop; model lock_us from edge times | PFD part built: pfd bench `wide_threshold_ns` 0.92 / 1.25 / 0.65 at tt / ss / ff. Open: the logic case and the model's lock time (next issue) |
 | R4 duty trim range at a fixed step, hang at its end | duty bench `range_pct`, `step_pct` with t6; quad rows at 300 and 600 MHz with 45 and 55 % input; logic case with a stuck comparator | duty bench at 600 and 1200 MHz rings: range 8.42 / 7.32 / 8.82 %, step 0.273 / 0.247 / 0.298 % at tt / ss / ff; t6 and a binary trim in the quad bench. Still open (listed): with one 2x step ratio the range and step hold at the 600 and 1200 MHz rings but not across: a 900 MHz ring with t6 = 0 gets +-6.5 %, an 800 MHz ring with t6 = 1 a 0.36 % step. The stuck-comparator case waits for the logic |
 | R5 ring bias-current noise | lq_bias: degenerated, RC-filtered ib_ring (bias bench `ring_pole_khz`); model jitter by source | bias part built: ib_ring's gate filter pole 151 / 120 / 200 kHz at tt / ss / ff (bias bench `ring_pole_khz`), noise 4.6 pA/rtHz at 1 MHz at tt. Open: the model's jitter by source |
