@@ -20,9 +20,9 @@ yet; the issue or list that holds it is named. Figures name the run that made th
 | R10 no prescaled clock in reset or with a dead ring | reset test with no prescaled edges; logic case with a dead ring | open: the reset test and the dead-ring case (next issue) |
 | R11 search ends on the code below the target | model rows lock_control_low and lock_control_high; the loop bench's preset already takes the nearer of c and c+1 | the loop bench's preset takes the nearer of c and c+1. Open: the model rows |
 | R12 the feedback divider loads one phase | lq_div2 carries four identical taps, `itap` clocks NDIV; quad rows with the taps in the bench | built: lq_div2 has four identical taps, `itap` clocks NDIV; the quad bench carries the taps (10 fF on itap). Quad rows: see the README |
-| R13 sign-off run did not fit CI's time | each bench's time and CI's wall time in the README's results | recorded: each bench's time and CI's wall time in the README. The transistor loop takes 22 to 25 minutes a corner on a loaded machine |
+| R13 sign-off run did not fit CI's time | each bench's time and CI's wall time in the README's results | recorded: each bench's time in the README (the loop about 27 minutes a corner, three side by side); CI's whole wall time not yet measured, estimated about 50 minutes |
 | R14 half-period delay misstates margin | model test against the continuous loop at a low bandwidth | open: the model (next issue) |
-| R15 unmatched PFD inputs | identical input stages in lq_pfd (pfd bench `in_offset_ps`); loop_lock measured at the PFD's flops (`refs`, `fbs`) | met: identical input stages in lq_pfd (pfd bench `in_offset_ps` 41.5 / 60.3 / 23.9 ps at the pins, from the edge rates); loop_lock measured at `refs` and `fbs`: 1.8 / 18.5 / 10.7 ps at tt / ss / ff (loop bench) |
+| R15 unmatched PFD inputs | identical input stages in lq_pfd (pfd bench `in_offset_ps`); loop_lock measured at the PFD's flops (`refs`, `fbs`) | met: identical input stages in lq_pfd (pfd bench `in_offset_ps` 41.5 / 60.3 / 23.9 ps at the pins, from the edge rates); loop_lock measured at `refs` and `fbs` (loop bench, README); at ss the loop misses 50 ps from its preset, not from an input offset (pending) |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by the reviewers)
 
