@@ -44,7 +44,7 @@ schematics with estimated wire loads ("met on the schematic"): the ring's layout
 | duty_mismatch | same, 10 samples at tt | <= 2 % | 0.664 | - | - | met |
 | ref_spur | spur.ref_spur_dbc | <= -32 dBc | -101.3 | -103.0 | -91.6 | met |
 | ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -88.6 | - | - | met |
-| loop_lock | loop.phase_err_ps | <= 50 ps | 35.3 | 113.5 | 10.9 | 113.5TAT |
+| loop_lock | loop.phase_err_ps | <= 50 ps | 35.3 | 113.5 | 10.9 | met at tt and ff; missed at ss (pending: the preset leaves a slow tail) |
 | model_agreement | loop.step_err_pct | <= 20 % | - | - | - | pending: the model |
 | power | loop.power_mw (tt only) | <= 18 mW | 6.05 | - | - | met |
 | logic_bench / logic_reset | logic.failures / unknown_outputs | 0 | - | - | - | pending: the logic |
@@ -62,7 +62,7 @@ stages.
 | corner | preset code, vctl | step applied | settled within 50 ps after | last 20 cycles | vctl at lock | supply power | bench time |
 |---|---|---|---|---|---|---|---|
 | tt | 43, 0.931 V | 995 ps | 0.957 us | 35.3 ps | 0.919 V | 6.05 mW | 27.6 min |
-| ss | 58, 0.843 V | 1001 ps | nan us | 113.5 ps | 0.809 V | 5.38 mW | 26.8 min |
+| ss | 58, 0.843 V | 1001 ps | not within the run | 113.5 ps | 0.809 V | 5.38 mW | 26.8 min |
 | ff | 27, 0.906 V | 1003 ps | 0.637 us | 10.9 ps | 0.908 V | 6.84 mW | 31.4 min |
 
 The loop was first closed on behavioural blocks and the blocks swapped in one at a time: every
