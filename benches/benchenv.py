@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# benchenv.py  signoff's environment for the command benches
+# -----------------------------------------------------------------------------
+import os
+import sys
+from dataclasses import dataclass
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
+@dataclass(frozen=True)
+class Env:
+    bench:   str
+    header:  str
+    netlist: str
+    folder:  str
+    vdd:     float
+    temp:    float
+    corner:  str
+    seed:    int
+    root:    str
+
+    def includes(self, *more):
+        return [self.header, self.netlist, *more]
+
+    def path(self, *parts):
+        return os.path.join(self.folder, *parts)
+
+
+def fail(bench, message):
+    sys.exit(f"{bench}: {message}")
+
+
+def spiceinit(folder):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT)
+
+
+def read(bench):
+    """The corner that signoff gives; exits with the cause when any of it is missing."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        fail(bench, f"{', '.join(missing)} unset (run it through signoff)")
+    env = os.environ
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.exists(env[name]):
+            fail(bench, f"{env[name]} is missing")
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+        temp = float(env["SIGNOFF_TEMP"])
+        seed = int(env.get("SIGNOFF_SEED") or 0)
+    except ValueError as err:
+        fail(bench, f"unreadable corner value: {err}")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spiceinit(env["SIGNOFF_DIR"])
+    return Env(bench, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], vdd,
+               temp, env["SIGNOFF_CORNER"], seed, root)

@@ -66,7 +66,7 @@ stages.
 | ff | 27, 0.906 V | 1003 ps | 0.637 us | 10.9 ps | 0.908 V | 6.84 mW | 31.4 min |
 
 The loop was first closed on behavioural blocks and the blocks swapped in one at a time: every
-step locked ([docs/loop-swap.md](docs/loop-swap.md)).
+step locked ([doc/loop-swap.md](doc/loop-swap.md)).
 
 ### Bench times and CI
 
@@ -91,8 +91,8 @@ lock control, lock time, model agreement) wait for the model; the logic's rows (
 flow) wait for the SystemVerilog; the ring's layout, the datasheet and three of the four faults
 wait for their parts. Review cases still open: supply and temperature drift after lock (S1), the
 duty trim's span between 600 and 1200 MHz rings (R4), and R1's parked margin at ff. The review
-table is [docs/review.md](docs/review.md); design failures met on the way are in
-[docs/failures/](docs/failures/).
+table is [doc/review.md](doc/review.md); design failures met on the way are in
+[doc/failures/](doc/failures/).
 
 ## Commands on a fresh machine
 
@@ -118,4 +118,4 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | behavioural blocks and the swap test (`tests/loop_swap.py`); `tests/faults/` holds planted test bugs |
 | `rtl/` | the logic's rules from the reviews (the SystemVerilog is not built yet) |
-| `docs/` | ports and conventions, the review table, design failures, attempts |
+| `doc/` | ports and conventions, the review table, design failures, attempts |
