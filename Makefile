@@ -1,16 +1,18 @@
-# lepus-quad. `make` runs the main job: the whole transistor loop at tt, printing its figures.
-# `make test` is what CI runs: `signoff run` whole on each configuration in signoff/, then the
-# pending list. Block benches: `make sim-BLOCK` (at tt; CORNER=ss or ff for the extremes).
-CORNER ?= tt
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp
-SIGNOFF_BENCHES := ring loop spur quad
+# -----------------------------------------------------------------------------
+# Makefile  lepus-quad benches, sign-off and tests
+# -----------------------------------------------------------------------------
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop test pending swap lock $(addprefix sim-,$(BLOCK_BENCHES) $(SIGNOFF_BENCHES))
+BLOCK_BENCHES   := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp blockchar
+SIGNOFF_BENCHES := ring loop spur quad model logic
+
+.PHONY: all loop loop-settle test unit pending swap lock \
+        $(addprefix sim-,$(BLOCK_BENCHES) $(SIGNOFF_BENCHES))
 
 all: loop
 
+# ---- main job: the loop bench at one corner
 loop: sim-loop
 
 $(addprefix sim-,$(SIGNOFF_BENCHES)): sim-%:
@@ -19,14 +21,21 @@ $(addprefix sim-,$(SIGNOFF_BENCHES)): sim-%:
 $(addprefix sim-,$(BLOCK_BENCHES)): sim-%:
 	signoff sim benches/blocks.toml $* --corner $(CORNER)
 
-# The loop closed on behavioural blocks, then swapped one block at a time for transistors.
+# Whole transistor settle, outside CI (about 30 to 40 minutes a corner).
+loop-settle:
+	signoff sim benches/blocks.toml settle --corner $(CORNER)
+
 swap:
 	signoff sim benches/blocks.toml swap --corner tt
 
 lock:
 	signoff lock
 
-test:
+# ---- CI: unit tests, sign-off of every configuration, open items
+unit:
+	python3 -m unittest discover -s tests/unit -t . -v
+
+test: unit
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@$(MAKE) --no-print-directory pending
 

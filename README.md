@@ -91,7 +91,7 @@ lock control, lock time, model agreement) wait for the model; the logic's rows (
 flow) wait for the SystemVerilog; the ring's layout, the datasheet and three of the four faults
 wait for their parts. Review cases still open: supply and temperature drift after lock (S1), the
 duty trim's span between 600 and 1200 MHz rings (R4), and R1's parked margin at ff. The review
-table is [doc/review.md](doc/review.md); design failures met on the way are in
+table is [doc/design_review.rst](doc/design_review.rst); design failures met on the way are in
 [doc/failures/](doc/failures/).
 
 ## Commands on a fresh machine

@@ -1,8 +1,11 @@
-# lq_ring: a half unit cell from two MIMs in series left a floating node
+# lq_ring: a half unit cell of two MIMs in series left a floating node
 
-- Symptom: ngspice "singular matrix: check node xring.l32bn1h" and "Dynamic gmin stepping failed"
-  at tt, ss and ff; the ff operating point came out wrong (f63 1587 MHz instead of ~2000).
-- Cause: two unit MIMs in series (for a 1/2-cell weight) leave their middle node with no DC path.
-- Fix: whole cells only (the generator refuses other counts); the needed resolution came from
-  removing the boundary residuals instead (ring-level-switch-residual.md).
-- Run: cell c2, /tmp/ring2/w/c2_*.log (scratch).
+ngspice stopped with "singular matrix: check node xring.l32bn1h" and "Dynamic gmin stepping failed"
+at tt, ss and ff, and the ff operating point came out wrong (f63 1587 MHz instead of about 2000).
+
+Two unit MIMs in series, used for a weight of half a cell, leave their middle node with no DC path.
+
+The bank uses whole cells only, and the generator refuses other counts. The resolution that was
+needed came instead from removing the boundary residuals (note "lq_ring: a level switch in series
+made every segment boundary move with the corner"). The run was cell c2, /tmp/ring2/w/c2_*.log
+(scratch).
