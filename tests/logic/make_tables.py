@@ -1,0 +1,158 @@
+# -----------------------------------------------------------------------------
+# make_tables.py  corner tables for the logic bench
+# -----------------------------------------------------------------------------
+import importlib.util
+import os
+import shutil
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+CONTROLS = (0.5, 0.7, 0.9, 1.1, 1.3)
+CODES = 64
+TABLES = ("ring_table.csv", "pump_table.csv", "pump_charge.csv", "lpf.csv", "delays.csv",
+          "corner.csv")
+
+# -----------------------------------------------------------------------------
+# Hand-typed corners
+# -----------------------------------------------------------------------------
+# f at 0.9 V for codes 0 and 63 (MHz), chord kappa (1/V), its curvature, pump current at
+# itrim 8 (uA), R (ohm), C1 and C2 (F), feedback delay at N = 6 and 12, reference and reset
+# delays (s). Range and park levels follow the ring bench's tt, ss and ff rows.
+PROVISIONAL = {
+    #          f0    f63   kappa  curve   icp    r       c1       c2       fb6      fb12     ref      reset    vdd   temp
+    "tt":   (500.0, 1500.0, 0.20, -0.25, 100.0, 13000, 35.0e-12, 1.20e-12, 1.10e-9, 1.20e-9, 0.25e-9, 150e-12, 1.80,  27),
+    "ss":   (400.0, 1290.0, 0.16, -0.25,  95.0, 14300, 36.8e-12, 1.26e-12, 1.55e-9, 1.70e-9, 0.35e-9, 200e-12, 1.71, 105),
+    "ff":   (560.0, 1900.0, 0.24, -0.25, 105.0, 11700, 33.2e-12, 1.14e-12, 0.80e-9, 0.90e-9, 0.18e-9, 110e-12, 1.89, -40),
+}
+
+# Slipping loop: 4 % steps with 1200 MHz midway between codes 40 and 41, kappa 2 %/V, so
+# no control within 0.5 to 1.3 V reaches N = 12 in either band.
+SLIP = dict(base="tt", f_mid=1200.0, step=1.04, code_mid=40.5, kappa=0.02)
+
+
+def ring_rows(f_of):
+    header = (["code"] + [f"f_{v:.1f}".replace(".", "p") + "_mhz" for v in CONTROLS]
+              + [f"duty_{v:.1f}".replace(".", "p") + "_pct" for v in CONTROLS] + ["iring_0p9_ua"])
+    rows = []
+    for code in range(CODES):
+        f = [f_of(code, v) for v in CONTROLS]
+        rows.append([code] + [f"{x:.3f}" for x in f] + ["50.0"] * len(CONTROLS)
+                    + [f"{120.0 * f[2] / f_of(32, 0.9):.2f}"])
+    return header, rows
+
+
+def band(f0, f63, kappa, curve):
+    ratio = (f63 / f0) ** (1.0 / (CODES - 1))
+
+    def f_of(code, v):
+        x = v - 0.9
+        return f0 * ratio ** code * (1.0 + kappa * x + kappa * curve * x * x)
+    return f_of
+
+
+def pump_rows(icp):
+    header = ["vctl_v", "itrim", "i_up_ua", "i_dn_ua"]
+    rows = []
+    for trim in range(16):
+        nominal = icp * (8 + trim) / 16
+        for k in range(15):
+            v = 0.2 + 0.1 * k
+            up = 1.01 * nominal * min(1.0, (1.6 - v) / 0.3)
+            dn = nominal * min(1.0, (v - 0.2) / 0.3)
+            rows.append([f"{v:.1f}", trim, f"{max(up, 0.01 * nominal):.3f}",
+                         f"{max(dn, 0.01 * nominal):.3f}"])
+    return header, rows
+
+
+def charge_rows(icp, reset):
+    header = ["itrim", "vctl_v", "phase_err_ps", "charge_fc"]
+    offsets = (-2000, -1000, -500, -200, -100, -50, -20, 0, 20, 50, 100, 200, 500, 1000, 2000)
+    rows = []
+    for trim in (0, 4, 8, 12, 15):
+        nominal = icp * (8 + trim) / 16
+        up, dn = 1.01 * nominal, nominal
+        for v in (0.5, 0.9, 1.3):
+            for e in offsets:
+                single = up * e if e >= 0 else dn * e
+                overlap = (up - dn) * reset * 1e12
+                rows.append([trim, f"{v:.1f}", e, f"{(single + overlap) * 1e-3:.5f}"])
+    return header, rows
+
+
+def write(folder, name, header, rows):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(str(x) for x in row) + "\n")
+
+
+def provisional_corner(folder, corner, f_of=None):
+    f0, f63, kappa, curve, icp, r, c1, c2, fb6, fb12, ref, reset, vdd, temp = PROVISIONAL[corner]
+    os.makedirs(folder, exist_ok=True)
+    write(folder, "ring_table.csv", *ring_rows(f_of or band(f0, f63, kappa, curve)))
+    write(folder, "pump_table.csv", *pump_rows(icp))
+    write(folder, "pump_charge.csv", *charge_rows(icp, reset))
+    write(folder, "lpf.csv", ["r_ohm", "c1_f", "c2_f"], [[r, c1, c2]])
+    write(folder, "delays.csv", ["name", "seconds"],
+          [["fb_n6", fb6], ["fb_n12", fb12], ["ref", ref], ["pfd_reset", reset]])
+    write(folder, "corner.csv", ["name", "value"],
+          [["vdd_v", vdd], ["temp_c", temp], ["vpark_v", f"{vdd / 2:.4f}"],
+           ["vpark_lo_v", f"{vdd * 7 / 18:.4f}"], ["vpark_hi_v", f"{vdd * 11 / 18:.4f}"]])
+
+
+def provisional():
+    for corner in PROVISIONAL:
+        folder = os.path.join(CASES, f"tables_{corner}")
+        provisional_corner(folder, corner)
+        stamp(folder, f"provisional: hand-typed numbers for {corner} (make_tables.py PROVISIONAL), "
+                      "not yet characterised from the cells")
+
+    def slipping(code, v):
+        x = v - 0.9
+        return SLIP["f_mid"] * SLIP["step"] ** (code - SLIP["code_mid"]) * (1.0 + SLIP["kappa"] * x)
+    folder = os.path.join(CASES, "tables_slip")
+    provisional_corner(folder, SLIP["base"], slipping)
+    stamp(folder, "a test case: tt's pump, filter and delays with a ring whose 4 % steps put "
+                  "1200 MHz out of reach of both neighbouring bands (kappa 2 %/V)")
+
+
+# -----------------------------------------------------------------------------
+# Characterised corner, through signoff's environment
+# -----------------------------------------------------------------------------
+def characterised():
+    sys.path.insert(0, ROOT)
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import benchenv
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    env = benchenv.read("tables")
+    scratch = env.path("tables")
+    model_bench.characterise(env, scratch)
+    folder = os.path.join(CASES, f"tables_{env.corner}")
+    os.makedirs(folder, exist_ok=True)
+    for name in TABLES:
+        shutil.copy(os.path.join(scratch, name), folder)
+    stamp(folder, f"characterised from the cells at {env.corner} ({env.vdd} V, {env.temp} C) "
+                  "by the benches' characterisation functions")
+    print(f"tables_written = {len(TABLES)}")
+
+
+def stamp(folder, how):
+    with open(os.path.join(folder, "README.md"), "w") as handle:
+        handle.write("Generated by tests/logic/make_tables.py; do not edit by hand. "
+                     f"These tables are {how}.\n")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["provisional"]:
+        provisional()
+    elif not sys.argv[1:]:
+        characterised()
+    else:
+        sys.exit("usage: make_tables.py provisional (hand-typed tables), or with no argument "
+                 "through `signoff sim tests/logic/tables.toml tables --corner CORNER --out DIR`")
