@@ -1,4 +1,9 @@
-lepus-quad lq_cmp bench: offset from a slow ramp, decision time
+lepus-quad cmp bench
+* ----------------------------------------------------------------------
+* cmp.sp  comparator offset, decision time and power
+* ----------------------------------------------------------------------
+
+* ---- copies and figures
 * Copy A: inn at 0.8 V (lq_qdet's common mode), inp ramps from 0.78 to 0.82 V over 1 us,
 * clk at 100 MHz (100 decisions, 0.4 mV apart). offset_mv = inp - inn at the first
 * decision with dec = 1, less half a step (the crossing lies between two decisions).

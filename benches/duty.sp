@@ -1,16 +1,14 @@
-lepus-quad lq_duty bench: trim range, step, ck/ckb skew and power
+lepus-quad duty bench
+* ----------------------------------------------------------------------
+* duty.sp  duty trim range, step, skew and power
+* ----------------------------------------------------------------------
+
+* ---- stimulus
 * Two lq_duty copies, each with an ideal 20 uA ib and an ideal ring-shaped clock (rail to
 * rail, 60 ps edges, 50 % duty): copy H at a 1200 MHz ring (t6=0), copy L at a 600 MHz ring
 * (t6=1), as the logic sets t6. Both get the same code t[5:0]; a .control loop steps it
 * through 0, 1, 15, 16, 31, 32, 33, 47, 48, 62, 63 (the binary carries and both ends) and
-* measures ck's duty (0.5 vdd crossings, cycle after 6 ns) at each code. Figures:
-*   range_lo_pct_F / range_hi_pct_F = duty(0) - duty(32) / duty(63) - duty(32), % of period
-*   range_pct = the least of |those four| (the trim's +- reach at both frequencies)
-*   step_pct  = the largest single-code step among 0-1, 15-16, 31-32, 32-33, 47-48, 62-63
-*               at either frequency, % of period
-*   duty32_pct_F = ck duty at code 32 (input duty is 50 %)
-*   skew_ps   = largest |ck crossing - ckb crossing| at code 32, 1200 MHz, both edges
-*   power_uw  = copy H's supply power (ib's 20 uA included) at code 32, 1200 MHz
+* measures ck's duty (0.5 vdd crossings, cycle after 6 ns) at each code.
 vddh vddh 0 {vdd}
 vddl vddl 0 {vdd}
 ibh vddh ibh 20u
@@ -118,6 +116,14 @@ let step_pct_600 = vecmax(sl)
 let step_pct = (step_pct_1200 + step_pct_600 + abs(step_pct_1200 - step_pct_600))/2
 let duty32_pct_1200 = dh[5]
 let duty32_pct_600 = dl[5]
+* ---- figures
+*   range_lo_pct_F / range_hi_pct_F = duty(0) - duty(32) / duty(63) - duty(32), % of period
+*   range_pct = the least of |those four| (the trim's +- reach at both frequencies)
+*   step_pct  = the largest single-code step among 0-1, 15-16, 31-32, 32-33, 47-48, 62-63
+*               at either frequency, % of period
+*   duty32_pct_F = ck duty at code 32 (input duty is 50 %)
+*   skew_ps   = largest |ck crossing - ckb crossing| at code 32, 1200 MHz, both edges
+*   power_uw  = copy H's supply power (ib's 20 uA included) at code 32, 1200 MHz
 echo "range_lo_pct_1200 = $&range_lo_pct_1200"
 echo "range_hi_pct_1200 = $&range_hi_pct_1200"
 echo "range_lo_pct_600 = $&range_lo_pct_600"

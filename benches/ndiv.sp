@@ -1,5 +1,9 @@
-lq_ndiv bench: ratio for every code 0..15 at 600 and 800 MHz, ck-to-fb delay, first fb edge after rstb
-* What is measured and how
+lepus-quad ndiv bench
+* ----------------------------------------------------------------------
+* ndiv.sp  divider ratios, delay, first edge and reset
+* ----------------------------------------------------------------------
+
+* ---- stimulus
 *  - Two lq_ndiv instances, one clocked at 600 MHz (X6), one at 800 MHz (X8, the margin check),
 *    each by an ideal rail-to-rail ck source with 50 ps ramps (an inverter's edges), fb loaded
 *    with 3 fF (the PFD's fb pin and wire).
@@ -15,16 +19,9 @@ lq_ndiv bench: ratio for every code 0..15 at 600 and 800 MHz, ck-to-fb delay, fi
 *  - The fb rising edges (50 %) are measured; each period over the ck period is the ratio of
 *    its code. A period that is not the clamped N (6 for 0-5, 12 for 13-15) within 0.25 cycle
 *    counts as an error; a missing or extra fb edge shifts all that follow, so it shows too.
-*  Figures: ratio_err_codes (600 MHz), ratio_err_codes_800; delay_ps = ck rising 50 % to fb
-*    rising 50 % (first edge, 600 MHz); delay_800_ps the same at 800 MHz; first_edge_cycles =
-*    the ck rising edge (counted from the first after rstb rises) that launches the first fb
-*    edge, at N = 6 (600 MHz instance; the 800 MHz one must agree, else it counts as an error);
-*    fb_rst_ok = 1 when fb stays below 10 % of vdd while rstb = 0 (from 0.3 ns after it falls);
-*    current_ua = mean supply current of the 600 MHz instance over the run.
-
 Vdd6 vdd6 0 {vdd}
 Vdd8 vdd8 0 {vdd}
-* ---- 600 MHz instance: ck held high during reset, as lq_div2's I tap in reset ----
+* ---- 600 MHz instance: ck held high during reset, as lq_div2's I tap in reset
 Vck6 ck6 cka6 PULSE({vdd} 0 15.5833n 50p 50p 783.33p 1666.6667p)
 Vcka6 cka6 0 PWL(0 {-vdd} 1.0000n {-vdd} 1.0500n 0 1.8333n 0 1.8833n {-vdd} 2.6667n {-vdd} 2.7167n 0 3.5000n 0 3.5500n {-vdd} 4.3333n {-vdd} 4.3833n 0 5.1667n 0 5.2167n {-vdd} 6.0000n {-vdd} 6.0500n 0 6.8333n 0 6.8833n {-vdd} 7.6667n {-vdd} 7.7167n 0 8.5000n 0 8.5500n {-vdd} 9.3333n {-vdd} 9.3833n 0 10.1667n 0 10.2167n {-vdd} 11.0000n {-vdd} 11.0500n 0)
 Vrs6 rstb6 0 PWL(0 {vdd} 11.5000n {vdd} 11.5500n 0 15.1667n 0 15.2167n {vdd})
@@ -34,7 +31,7 @@ Vn2_6 n2_6 0 PWL(0 {vdd*0} 53.9417n {vdd*0} 53.9917n {vdd*1} 95.6083n {vdd*1} 95
 Vn3_6 n3_6 0 PWL(0 {vdd*0} 95.6083n {vdd*0} 95.6583n {vdd*1})
 X6 vdd6 0 ck6 n0_6 n1_6 n2_6 n3_6 rstb6 fb6 lq_ndiv
 Cfb6 fb6 0 3f
-* ---- 800 MHz instance: ck running during reset ----
+* ---- 800 MHz instance: ck running during reset
 Vck8 ck8 0 PULSE(0 {vdd} 1.0000n 50p 50p 575.00p 1250.0000p)
 Vrs8 rstb8 0 PWL(0 0 6.6250n 0 6.6750n {vdd})
 Vn0_8 n0_8 0 PWL(0 {vdd*0} 12.9000n {vdd*0} 12.9500n {vdd*1} 20.4000n {vdd*1} 20.4500n {vdd*0} 27.9000n {vdd*0} 27.9500n {vdd*1} 35.4000n {vdd*1} 35.4500n {vdd*0} 42.9000n {vdd*0} 42.9500n {vdd*1} 50.4000n {vdd*1} 50.4500n {vdd*0} 57.9000n {vdd*0} 57.9500n {vdd*1} 66.6500n {vdd*1} 66.7000n {vdd*0} 76.6500n {vdd*0} 76.7000n {vdd*1} 87.9000n {vdd*1} 87.9500n {vdd*0} 100.4000n {vdd*0} 100.4500n {vdd*1} 114.1500n {vdd*1} 114.2000n {vdd*0} 129.1500n {vdd*0} 129.2000n {vdd*1} 144.1500n {vdd*1} 144.2000n {vdd*0} 159.1500n {vdd*0} 159.2000n {vdd*1})
@@ -226,7 +223,13 @@ end
 if fr8 > 0.1*vdd
   let fbok = 0
 end
-* figures
+* ---- figures
+*  ratio_err_codes (600 MHz), ratio_err_codes_800; delay_ps = ck rising 50 % to fb
+*    rising 50 % (first edge, 600 MHz); delay_800_ps the same at 800 MHz; first_edge_cycles =
+*    the ck rising edge (counted from the first after rstb rises) that launches the first fb
+*    edge, at N = 6 (600 MHz instance; the 800 MHz one must agree, else it counts as an error);
+*    fb_rst_ok = 1 when fb stays below 10 % of vdd while rstb = 0 (from 0.3 ns after it falls);
+*    current_ua = mean supply current of the 600 MHz instance over the run.
 echo "ratio_err_codes = $&ne6"
 echo "ratio_err_codes_800 = $&ne8"
 let f_d = dl6*1e12

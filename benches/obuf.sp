@@ -1,11 +1,11 @@
-lepus-quad lq_obuf bench: 600 MHz into 250 fF
+lepus-quad obuf bench
+* ----------------------------------------------------------------------
+* obuf.sp  output buffer duty, edges and power
+* ----------------------------------------------------------------------
+
+* ---- stimulus
 * Drives lq_obuf with an ideal 600 MHz clock (50 % duty) into 250 fF. Its 50 ps ramps
 * stand for lq_div2's output stages, which drive the buffer.
-* Measured after 4 settling cycles, at cycle 5:
-*   duty_err_pct = |high time at 0.9 V - T/2| / T * 100
-*   rise_ps, fall_ps = 20-80 % edge times at the pin
-*   delay_ps = mean of the rising and falling 50 % delays from a to y
-*   power_uw = average supply power over 4 cycles (includes the 250 fF load's CV^2 f)
 vdd vdd 0 {vdd}
 va a 0 pulse(0 {vdd} 0.1n 50p 50p {833.333p-50p} 1666.667p)
 xdut vdd 0 a y lq_obuf
@@ -29,6 +29,12 @@ let rise_ps = tr*1e12
 let fall_ps = tf*1e12
 let delay_ps = (tpr+tpf)/2*1e12
 let power_uw = -iavg*vd*1e6
+* ---- figures
+* Measured after 4 settling cycles, at cycle 5:
+*   duty_err_pct = |high time at 0.9 V - T/2| / T * 100
+*   rise_ps, fall_ps = 20-80 % edge times at the pin
+*   delay_ps = mean of the rising and falling 50 % delays from a to y
+*   power_uw = average supply power over 4 cycles (includes the 250 fF load's CV^2 f)
 echo "duty_err_pct = $&duty_err_pct"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"

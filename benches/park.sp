@@ -1,35 +1,31 @@
-* park bench (R6): lq_bias + lq_pfd + lq_cp (itrim=3) + lq_lpf, parked then released
-* Two copies: vctl and vc1 preset (.ic) to 1.3 V (copy 1) and 0.5 V (copy 2). park=1 and
-*   rstb=0 from t=0; ref is 50 MHz from a 50 ohm source with 300 ps edges (rising edges at
-*   10 ns + k*20 ns). park falls and rstb rises together 0.5 ns after the ref edge at 0.61 us
-*   (release on a ref edge); the next ref edge, at 0.63 us, is the first the PFD counts. fb
-*   stands for NDIV, held in reset while parked and released with the PFD: low until its first
-*   edge at 0.631 us, then 50 MHz, 1 ns later than ref (a 1 ns phase error).
-* park_settle_vctl_us / park_settle_vc1_us: last time the node is 5 mV or more from vpark
-*   (vpark read at 0.6 us), from park's start at t=0, over both copies; park_settle_us: the
-*   worse of the two. If a node is still outside 5 mV at 0.6 us the figure is 0.6 (the window).
-* first_up_ns / first_dn_ns: width of the first up and dn pulses after release (copy 1),
-*   taken at vdd/2 with linear interpolation between time points; expected about 1 ns plus the
-*   PFD's reset delay for up, and the reset delay alone for dn.
+lepus-quad park bench
+* ----------------------------------------------------------------------
+* park.sp  park settling and the first pulses after release
+* ----------------------------------------------------------------------
 
-Vdd vdd 0 {vdd}
+* ---- stimulus
+* ref: 50 MHz through 50 ohm with 300 ps edges, rising at 10 ns + k 20 ns. park is high and rstb
+* low from the start; both change 0.5 ns after the ref edge at 0.61 us (release on a ref edge), so
+* the edge at 0.63 us is the first the PFD counts. fb stands for lq_ndiv, held in reset while
+* parked: low until 0.631 us, then 50 MHz 1 ns behind ref.
+Vdd  vdd    0 {vdd}
 Vref refsrc 0 pulse(0 {vdd} 9.85n 0.3n 0.3n 9.7n 20n)
 Rref refsrc ref 50
-Vfb fb 0 pulse(0 {vdd} 630.85n 0.3n 0.3n 9.7n 20n)
-Vpk pk 0 pwl(0 {vdd} 0.6105u {vdd} 0.6106u 0)
-Vrs rs 0 pwl(0 0 0.6105u 0 0.6106u {vdd})
+Vfb  fb     0 pulse(0 {vdd} 630.85n 0.3n 0.3n 9.7n 20n)
+Vpk  pk     0 pwl(0 {vdd} 0.6105u {vdd} 0.6106u 0)
+Vrs  rs     0 pwl(0 0 0.6105u 0 0.6106u {vdd})
 
-* copy 1: from 1.3 V
-XB1 vdd 0 vdd ibcp1 ibr1 ibd1 ibm1 vpk1 0 0 lq_bias
+* ---- copy 1: vctl and vc1 from 1.3 V, itrim = 8
+XB1 vdd 0 vdd ibcp1 ibr1 ibd1 vpk1 0 0 lq_bias
 XP1 vdd 0 rs ref fb up1 upb1 dn1 dnb1 wd1 lq_pfd
-XC1 vdd 0 up1 upb1 dn1 dnb1 ibcp1 vdd vdd 0 pk vpk1 vctl1 vc11 lq_cp
+XC1 vdd 0 up1 upb1 dn1 dnb1 ibcp1 0 0 0 vdd pk vpk1 vctl1 vc11 lq_cp
 XF1 vctl1 vc11 0 lq_lpf
 Vr1 ibr1 0 0.7
 Vd1 ibd1 0 0.7
-* copy 2: from 0.5 V
-XB2 vdd 0 vdd ibcp2 ibr2 ibd2 ibm2 vpk2 0 0 lq_bias
+* ---- copy 2: from 0.5 V
+XB2 vdd 0 vdd ibcp2 ibr2 ibd2 vpk2 0 0 lq_bias
 XP2 vdd 0 rs ref fb up2 upb2 dn2 dnb2 wd2 lq_pfd
-XC2 vdd 0 up2 upb2 dn2 dnb2 ibcp2 vdd vdd 0 pk vpk2 vctl2 vc12 lq_cp
+XC2 vdd 0 up2 upb2 dn2 dnb2 ibcp2 0 0 0 vdd pk vpk2 vctl2 vc12 lq_cp
 XF2 vctl2 vc12 0 lq_lpf
 Vr2 ibr2 0 0.7
 Vd2 ibd2 0 0.7
@@ -37,7 +33,12 @@ Vd2 ibd2 0 0.7
 
 .control
 tran 0.05n 0.7u
-* vector math only (a meas line would print a figure of its own)
+
+* ---- settling
+* park_settle_vctl_us and park_settle_vc1_us: the last time the node is 5 mV or more from vpark
+* (read at 0.6 us) over both copies, from park's start at 0; a node still outside at 0.6 us reads
+* as the window, 0.6. park_settle_us is the worse of the two. Vector math only: a meas line would
+* print a figure of its own.
 let th = 0.5*v(vdd)[0]
 let n1 = length(time) - 1
 let ip = vecmax((time le 0.6u)*vector(length(time)))
@@ -61,7 +62,9 @@ end
 echo "park_settle_vctl_us = $&s1"
 echo "park_settle_vc1_us = $&s2"
 echo "park_settle_us = $&sw"
-* first up pulse after release (copy 1)
+
+* ---- first pulses after release (copy 1)
+* Widths at vdd/2, interpolated: about 1 ns plus the reset delay for up, the reset delay for dn.
 let idx = vector(length(time))
 let aft = time gt 0.6106u
 let uh = (v(up1) gt th)*aft

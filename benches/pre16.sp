@@ -1,5 +1,9 @@
-lq_pre16 bench: counts at 1.2 to 4 GHz, clean stop on en, state held 500 ns, power
-* What is measured and how
+lepus-quad pre16 bench
+* ----------------------------------------------------------------------
+* pre16.sp  prescaler counts, clean stop and hold
+* ----------------------------------------------------------------------
+
+* ---- stimulus
 *  - One lq_pre16 instance per osc frequency (1.2, 1.9, 2.3, 3.0, 4.0 GHz), each fed by an ideal
 *    rail-to-rail osc source with ramps of 20 % of the period (at most 50 ps), p[3:0] loaded with
 *    2 fF each (the logic's inputs). The storage nodes start from set values (.ic).
@@ -9,11 +13,7 @@ lq_pre16 bench: counts at 1.2 to 4 GHz, clean stop on en, state held 500 ns, pow
 *    on for 50 ns more (the gate must block it), then stops low; p[3:0] is read 500 ns after en
 *    fell and compared with its value read just before en rose: the difference must be
 *    45 mod 16 = 13, and each p must be within 30 % of a rail.
-*  Figures: count_err = number of the 1.2 and 2.3 GHz runs that count wrong (0 is right);
-*    fmax_ghz = highest tested frequency that counts right; power_uw = supply power of the
-*    1.2 GHz instance over its counting window (en high), vdd times mean current.
-
-* ---- 1.2 GHz ----
+* ---- 1.2 GHz
 Vdd0 vdd0 0 {vdd}
 Vosc0 osc0 0 PULSE(0 {vdd} 0.2000n 50.00p 50.00p 366.667p 833.3333p 109)
 Ven0 en0 0 PWL(0 0 3.7417n 0 3.7617n {vdd} 41.2417n {vdd} 41.2617n 0)
@@ -23,7 +23,7 @@ Cp1_0 p1_0 0 2f
 Cp2_0 p2_0 0 2f
 Cp3_0 p3_0 0 2f
 .ic v(x0.qb1)={vdd} v(x0.s2)=0 v(x0.m2)=0 v(x0.s3)=0 v(x0.m3)=0 v(x0.s4)=0 v(x0.m4)=0
-* ---- 1.9 GHz ----
+* ---- 1.9 GHz
 Vdd1 vdd1 0 {vdd}
 Vosc1 osc1 0 PULSE(0 {vdd} 0.2000n 50.00p 50.00p 213.158p 526.3158p 146)
 Ven1 en1 0 PWL(0 0 3.4895n 0 3.5095n {vdd} 27.1737n {vdd} 27.1937n 0)
@@ -33,7 +33,7 @@ Cp1_1 p1_1 0 2f
 Cp2_1 p2_1 0 2f
 Cp3_1 p3_1 0 2f
 .ic v(x1.qb1)={vdd} v(x1.s2)=0 v(x1.m2)=0 v(x1.s3)=0 v(x1.m3)=0 v(x1.s4)=0 v(x1.m4)=0
-* ---- 2.3 GHz ----
+* ---- 2.3 GHz
 Vdd2 vdd2 0 {vdd}
 Vosc2 osc2 0 PULSE(0 {vdd} 0.2000n 50.00p 50.00p 167.391p 434.7826p 167)
 Ven2 en2 0 PWL(0 0 3.3522n 0 3.3722n {vdd} 22.9174n {vdd} 22.9374n 0)
@@ -43,7 +43,7 @@ Cp1_2 p1_2 0 2f
 Cp2_2 p2_2 0 2f
 Cp3_2 p3_2 0 2f
 .ic v(x2.qb1)={vdd} v(x2.s2)=0 v(x2.m2)=0 v(x2.s3)=0 v(x2.m3)=0 v(x2.s4)=0 v(x2.m4)=0
-* ---- 3.0 GHz ----
+* ---- 3.0 GHz
 Vdd3 vdd3 0 {vdd}
 Vosc3 osc3 0 PULSE(0 {vdd} 0.2000n 50.00p 50.00p 116.667p 333.3333p 205)
 Ven3 en3 0 PWL(0 0 3.6167n 0 3.6367n {vdd} 18.6167n {vdd} 18.6367n 0)
@@ -53,7 +53,7 @@ Cp1_3 p1_3 0 2f
 Cp2_3 p2_3 0 2f
 Cp3_3 p3_3 0 2f
 .ic v(x3.qb1)={vdd} v(x3.s2)=0 v(x3.m2)=0 v(x3.s3)=0 v(x3.m3)=0 v(x3.s4)=0 v(x3.m4)=0
-* ---- 4.0 GHz ----
+* ---- 4.0 GHz
 Vdd4 vdd4 0 {vdd}
 Vosc4 osc4 0 PULSE(0 {vdd} 0.2000n 50.00p 50.00p 75.000p 250.0000p 258)
 Ven4 en4 0 PWL(0 0 3.5125n 0 3.5325n {vdd} 14.7625n {vdd} 14.7825n 0)
@@ -294,7 +294,10 @@ if ok4 > 0.5
   let fmx = 4.0
 end
 let pw = -iav*vdd*1e6
-* figures
+* ---- figures
+*  count_err = number of the 1.2 and 2.3 GHz runs that count wrong (0 is right);
+*    fmax_ghz = highest tested frequency that counts right; power_uw = supply power of the
+*    1.2 GHz instance over its counting window (en high), vdd times mean current.
 echo "count_err = $&cerr"
 echo "fmax_ghz = $&fmx"
 echo "power_uw = $&pw"

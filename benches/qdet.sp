@@ -1,15 +1,13 @@
-lepus-quad lq_qdet bench: gain, offset and settling of the quadrature detector
+lepus-quad qdet bench
+* ----------------------------------------------------------------------
+* qdet.sp  quadrature detector gain, offset and settling
+* ----------------------------------------------------------------------
+
+* ---- stimulus
 * Ideal 600 MHz I, IB, Q, QB (rail to rail, 100 ps edges like lq_obuf's into 250 fF), Q
 * lagging I by 90+e deg (QB by 270+e), into five lq_qdet copies: e = 0, +1, -1, +3, -3 deg,
 * and a sixth whose Q steps from e = -3 to e = +3 deg at 40 ns (after start-up). Each pin also carries
-* 250 fF, as the product's loaded pins do. Figures:
-*   gain_mv_deg = (xp-xn at +3 deg - at -3 deg) / 6, from averages over 3 I periods at 80 ns
-*   gain1_mv_deg = the same from +-1 deg
-*   offset_deg  = (xp - xn at e=0) / gain_mv_deg
-*   ripple_mv   = peak-to-peak of xp - xn at e=0 over the last 3 I periods
-*   power_uw    = supply power a copy (the six copies' total over 6), 75-80 ns
-*   settle_ns   = time after the -3 -> +3 deg step until xp - xn stays within 0.1 deg
-*                 (gain_mv_deg/10) of its final value
+* 250 fF, as the product's loaded pins do.
 .param tp=1.666667n
 .param tr=100p
 .param tw={tp/2-tr}
@@ -64,6 +62,14 @@ let tol = gain_mv_deg/10/1000
 let lo = m5f - tol
 meas tran ts when d5=$&lo rise=last
 let settle_ns = (ts - 40n)*1e9
+* ---- figures
+*   gain_mv_deg = (xp-xn at +3 deg - at -3 deg) / 6, from averages over 3 I periods at 80 ns
+*   gain1_mv_deg = the same from +-1 deg
+*   offset_deg  = (xp - xn at e=0) / gain_mv_deg
+*   ripple_mv   = peak-to-peak of xp - xn at e=0 over the last 3 I periods
+*   power_uw    = supply power a copy (the six copies' total over 6), 75-80 ns
+*   settle_ns   = time after the -3 -> +3 deg step until xp - xn stays within 0.1 deg
+*                 (gain_mv_deg/10) of its final value
 echo "gain_mv_deg = $&gain_mv_deg"
 echo "gain1_mv_deg = $&gain1_mv_deg"
 echo "offset_deg = $&offset_deg"

@@ -1,21 +1,24 @@
-* lq_lpf: second-order passive loop filter of lepus-quad.
-* Topology: R (res_high_po, 4 series units of 8 kohm, 0.69 um wide) from vctl to vc1,
-*           C1 (cap_mim_m3_1) from vc1 to vss, C2 (cap_mim_m3_1) from vctl to vss.
-* Budget: R ~32 kohm, C1 ~14 pF, C2 ~0.5 pF in total at vctl counting the pump's output
-* (~0.10 pF at 0.9 V, 0.14 pF at 0.5 V: switches, dummies and the buffer input) and the ring's vctl input (~50 fF).
-* The R unit (w=0.69, l=15.85: 8 kohm) is the same unit lq_bias uses for its V/R resistor,
-* so Icp*R follows only the voltage across the bias resistor (R2).
+* ----------------------------------------------------------------------
+* lq_lpf.spice  second-order passive loop filter
+* ----------------------------------------------------------------------
 .subckt lq_lpf vctl vc1 vss
-* R: four 8 kohm units in series; same width and length as lq_bias's Rb units
-XR1 vctl r1 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1
-XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1
-XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1
-XR4 r3 vc1 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1
-* C1: 83.5 um square mim: (83.5+0.15)^2 * 2 fF/um2 = 14.0 pF
-XC1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5 mult=1
-* C2: 0.35 pF of mim; the pump (~0.1 pF) and the ring input (~50 fF) bring vctl to ~0.5 pF
-XC2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 mult=1
-* wire estimates: the long R meander and the routes to the pump and ring
+
+* ---- R: 12 kohm
+* One unit in series with two in parallel. The unit (w=0.69, l=15.85, 8 kohm) is lq_bias's V/R
+* unit, so Icp*R follows only the voltage across the bias resistor. The kit's mult= does not
+* parallel a resistor: the two parallel units are two instances.
+XR1  vctl r1  vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1 $ 8 kohm
+XR2A r1   vc1 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1 $ 4 kohm with XR2B
+XR2B r1   vc1 vss sky130_fd_pr__res_high_po_0p69 l=15.85 mult=1
+
+* ---- C1: 35.2 pF
+XC1  vc1  vss     sky130_fd_pr__cap_mim_m3_1    w=29.5  l=29.5  m=20 mult=20 $ 20 units of 1.76 pF, within the generator's 30 um
+
+* ---- C2: 1.07 pF of MIM
+* The pump's output and the ring's control input bring vctl to about 1.2 pF in all.
+XC2  vctl vss     sky130_fd_pr__cap_mim_m3_1    w=11.4  l=11.4  m=4  mult=4  $ 4 units of 0.27 pF
+
+* ---- wire estimates
 Cwvctl vctl vss 10f $ wire estimate
-Cwvc1 vc1 vss 10f $ wire estimate
+Cwvc1  vc1  vss 20f $ wire estimate: R meander and the C1 array
 .ends lq_lpf
