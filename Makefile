@@ -4,7 +4,7 @@
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCK_BENCHES   := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp blockchar
+BLOCK_BENCHES   := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp blockchar noise
 SIGNOFF_BENCHES := ring loop spur quad model logic
 
 .PHONY: all loop loop-settle test unit pending swap lock \
