@@ -1,0 +1,110 @@
+# lepus-quad loop model
+
+## 1. Design
+
+The model is an edge-by-edge simulation of the charge-pump loop built from one corner's block
+tables. Reference edges, feedback edges, the end of the PFD's reset and the logic's pin changes are
+events. Between two events the pump current is constant, so the filter's two states (vctl on C2,
+vc1 on C1, R between them) follow their exact solution: the total charge rises linearly and the
+difference vctl - vc1 relaxes with the time constant R C1 C2 / (C1 + C2). The ring's phase is the
+integral of f(code, vctl) over each interval (eight-point Gauss-Legendre), and a feedback edge
+leaves the ring 2N cycles after the previous one and reaches the PFD's flops one measured chain
+delay later.
+
+The PFD sets up on a reference edge and dn on a feedback edge, and ends both one reset delay after
+the later edge. The single current flows alone for the offset between the edges, and during the
+reset the model delivers whatever charge the pump bench measured beyond it, so each pulse carries
+the measured net charge of `pump_charge.csv` for its offset. `wide` rises when up or dn has been
+high for 1 ns and falls 1 ns after the pulse ends.
+
+## 2. Tables
+
+The model reads only the CSV files that this run's benches wrote into one folder. The following
+table lists them with the part of the model that each one sets.
+
+| file | written by | sets |
+|---|---|---|
+| ring_table.csv | ring bench | f(code, vctl): a least-squares cubic per code (a quadratic from three controls, or where the cubic does not rise), continued by its end slope beyond the measured controls |
+| ring_drift.csv | ring bench | f at the supply and temperature ends, as a ratio to the corner's, linear in vctl and code |
+| pump_table.csv | pump characterisation | up and down currents against vctl and itrim |
+| pump_charge.csv | pump characterisation | net charge of one pulse against fb - ref, vctl and itrim |
+| lpf.csv | filter characterisation | R, C1, C2 (C2 with the pump and ring attached) |
+| delays.csv | delay characterisation | ring edge to fb at the flops (fb_n6, fb_n12, linear in N between them), reference pin to refs (ref_refs), PFD reset (pfd_reset) |
+| corner.csv | model bench | supply, temperature and the three park levels from the ring bench |
+| noise.csv, noise_params.csv | noise characterisation | one-sided noise densities and the ring's sensitivities |
+
+A missing or unreadable file, a row of the wrong length, a cell that is not a number, codes other
+than 0 to 63, a band whose curve does not rise with vctl, or a pump charge whose sign does not
+follow fb - ref raises `FitError` with the cause. The optional files (corner, drift, noise) raise
+when a part that needs them is used.
+
+## 3. Loop gain, bandwidth and margin
+
+The loop gain is the impulse-invariant sampled loop: each pulse is a charge impulse at its
+reference edge, and the PFD reads the ring's phase one feedback delay earlier. With
+h(t) = (t + (R C1 - tau2)(1 - exp(-t / tau2))) / (C1 + C2),
+
+    G(z) = Icp kappa sum over k >= 1 of h(k T - delay) z^-k,
+
+where Icp is the pump's short-pulse gain (the slope of the pulse charge over offsets within
+0.3 ns) and kappa is the ring's local (1/f) df/dvctl at the lock control. The closed loop is
+H = G / (1 + G); the bandwidth is the lowest frequency where |H| falls to 1/sqrt 2, and the phase
+margin is 180 degrees plus the phase of G where |G| = 1.
+
+## 4. Jitter
+
+Integrated jitter on I from 10 kHz to 25 MHz is the root sum of five sources, each a one-sided
+density shaped by the sampled loop. The following table gives each source's transfer to output
+time jitter.
+
+| source | density to output time |
+|---|---|
+| ring devices | S_phi / (2 pi f_ring)^2 times abs(1 - H)^2 |
+| ring bias current | kib^2 S_ib / f^2 / (2 pi f_ring)^2 times abs(1 - H)^2 |
+| pump current | S_i / (Icp fref)^2 times abs(H)^2 |
+| filter resistor | 4 k T R (C1 / (C1 + C2))^2 / abs(1 + j w tau2)^2 times kappa^2 / w^2 times abs(1 - H)^2 |
+| reference, PFD and dividers | S_phi_ref / (2 pi fref)^2 times abs(H)^2 |
+
+These figures are estimates from simulated sensitivities and device noise.
+
+## 5. Drift after lock
+
+The drift case searches the band at one supply and temperature end of the ring bench's drift table,
+with the corner's park level, and then moves the ring along a straight line to another end. The
+ring's frequency at an end is the corner's curve times the measured ratio, interpolated linearly in
+vctl and in code between the drift table's points. Along each ramp the lock control is the control
+that gives 2N fref in the chosen band, and `drift_hold_margin_v` is its least distance from 0.5
+and 1.3 V over every ratio and every ordered pair of ends. A negative margin means that the
+control leaves the range that the ring bench measured. When the margin is positive, the worst ramp
+is also run edge by edge over 40 us, and a feedback edge that finds no reference edge fails the
+case. When no control reaches the goal the case reports the loss and gives no margin.
+
+## 6. Comparison with the transistor loop
+
+`compare.step_error` runs the model from the transistor run's preset (code, itrim, vctl and the
+step as applied) and returns the largest difference of fb - ref over the first 0.5 us, in percent
+of the step. The ring bench and the ring inside the whole loop differ in absolute frequency by a
+few tenths of a percent, which a loop of 3 MHz bandwidth turns into a phase ramp of tens of
+picoseconds a cycle. Given `vctl_end`, the transistor run's control at lock, the model therefore
+starts as far from its own lock control as the transistor run started from its own.
+
+## 7. Band search
+
+`search.py` holds the rules that the logic builds. A window is 32 reference cycles and counts ring
+rising edges to one ring cycle. Successive approximation on b[5:0] keeps a trial bit while the
+band's count at vpark does not exceed 32 R, the nearer of codes c and c + 1 ends the search (a tie
+keeps c), and `cal_fail` is raised when the goal lies more than half a band beyond code 0 or 63.
+The chosen band is then counted at pk_lo and pk_hi, and itrim is the integer nearest to
+32 n_park / (25 (n_hi - n_lo)) - 8, clamped to 0 to 15, which holds Icp kappa at 0.20 /V over a
+0.4 V span within 3 % while the clamp is not reached.
+
+## 8. Plant for the logic bench
+
+`plant.Plant(fit, seed=1, faults=None)` stands for the analog blocks behind the logic's pins. The
+logic calls `apply(t, **pins)` at each change of its outputs and `run_until(t)` for the events up
+to t. Parking drives vctl and vc1 to the selected park level with a 75 ns time constant. The
+prescaler's state changes on every ring rising edge while pre_en is high and holds while it is
+low. The quadrature error falls by 0.4 degrees a trim step (0.8 with t6) through zero within 10
+steps of mid-scale, drawn from the seed, and dec follows its sign 1 ns after each cmp_clk rise.
+`edge_errors()` pairs every reference edge since release with the nearest feedback edge within half
+a period, giving nan where none lies there.
