@@ -1,73 +1,63 @@
-"""The `ring` bench: lq_ring with its real bias, all 64 codes at vctl 0.5, 0.9 and 1.3 V.
-
-A command bench (signoff/lepus_quad.toml, cell = ["lq_ring", "lq_bias"]). At the corner that signoff
-gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST: the cells) it
-1. instantiates lq_bias (en = 1; ib_ring feeds the ring's ib; ib_cp, ib_duty and ib_cmp end in
-   0.7 V sources so they see a load; vpark open) and lq_ring with en, vctl and the code pins from
-   ideal sources, osc loaded by 15 fF. If the netlist holds no lq_bias, an ideal 40 uA source
-   feeds ib instead and the run says so (a line without '=').
-2. runs two ngspice processes in parallel (codes 0-31 and 32-63), each one transient per vctl
-   (a .control loop alters the vctl source): the operating point is taken with the ring stopped
-   (en = 0, so the bias starts settled), en rises at 0.5 ns, then the code steps through its half,
-   one window per code: a settle part (0.6 ns + 1 cycle; 8 ns more for the first code) and a
-   measuring part of at least 5 full cycles of osc; trap, 14 ps maximum step (>= 45 steps a cycle).
-3. takes the rising and falling vdd/2 crossings of osc in each measuring part (linear
-   interpolation): f = cycles / time between the first and last rising crossing, duty = mean high
-   time / mean period. The ring cell's own supply (a separate source) gives its current.
-
-Figures (name = number):
-  f_low_mhz        lowest f over all codes at vctl 0.5 V
-  f_high_mhz       highest f over all codes at vctl 1.3 V
-  overlap_steps    least over adjacent pairs (c, c+1) of (f(c,1.3) - f(c+1,0.5)) / (f(c+1,0.9) - f(c,0.9))
-  step_ratio       largest / smallest step f(c+1,0.9) - f(c,0.9)
-  step_min_mhz, step_max_mhz
-  duty_err_pct     worst |duty - 50| at osc over all codes and the three controls
-  kappa_min_pct_v, kappa_max_pct_v   chord (f(c,1.3) - f(c,0.5)) / 0.8 V / f(c,0.9), least and largest
-  f0_park_mhz, f63_park_mhz          codes 0 and 63 at 0.9 V
-  power_mw         ring cell supply power plus its bias share (ib_ring x vdd) at vctl 0.9 V, at the
-                   code whose f(0.9 V) is nearest 1200 MHz (power_code is that code)
-  sim_min          this bench's wall time, minutes
-
-Table $SIGNOFF_DIR/ring_table.csv, one row a code, header line first; columns:
-  code              0..63 (b0 = LSB)
-  f_0p5_mhz, f_0p9_mhz, f_1p3_mhz         osc frequency in MHz at vctl 0.5, 0.9, 1.3 V
-  duty_0p5_pct, duty_0p9_pct, duty_1p3_pct  osc duty in % (high time / period) at those controls
-  iring_0p9_ua      ring cell supply current in uA at vctl 0.9 V (average over the measuring part)
-
-Exits non-zero with the cause, printing no figure, when a simulation fails or a measure is missing.
-"""
+# -----------------------------------------------------------------------------
+# ring.py  ring bench: lq_ring on lq_bias, every code and control
+# -----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
-VCTLS = (0.5, 0.9, 1.3)
-CODES = list(range(64))
-HALVES = (list(range(0, 32)), list(range(32, 64)))
-T_EN = 0.5e-9          # en rises
-T_FIRST = 1.5e-9       # first code window starts
-TMAX = 14e-12          # maximum time step (45 a cycle at 1.6 GHz)
-N_MEAS = 5             # least full cycles measured a code
-T_SETTLE0 = 8e-9       # extra settling before the first code of a run
-C_LOAD = "15f"         # lq_duty + lq_pre16 inputs and wiring at osc
-IB_RING = 40e-6        # nominal ib_ring, for the ideal-source fallback and the bias share in power
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchenv  # noqa: E402
+
+# ---- plan -------------------------------------------------------------------
+VCTLS       = (0.5, 0.7, 0.9, 1.1, 1.3)
+VCTL_MID    = 0.9
+CODES       = tuple(range(64))
+JOBS        = 4                # ngspice processes at once
+CHUNK       = 8                # codes a table job
+T_EN        = 0.5e-9           # en rises
+T_FIRST     = 1.5e-9           # first code window
+T_SETTLE0   = 4e-9             # starver gates settle after en
+TMAX        = 14e-12           # 0.15 % slow at 1.75 GHz against a 5 ps step
+N_MEAS      = 4                # least full cycles measured a code
+C_LOAD      = "15f"            # lq_duty and lq_pre16 inputs at osc
+DIB         = 1e-6             # ib step for (ib/f) df/dib
+
+# The drift is measured at five codes across the bank and interpolated over the code between them.
+DRIFT_CODES = (0, 10, 22, 40, 63)
+DRIFT_VCTLS = (0.5, 0.9, 1.3)
+DRIFT_ENDS  = ((1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0))
+DFDIB_CODES = (0, 32, 63)
 
 
-def period_guess(code):
-    """Slow-side guess of the period at a code (ss-like: 0.7 of the tt design line), seconds."""
-    f = 0.7 * (450e6 + 18e6 * code)
-    return 1.0 / f
+class MeasureError(RuntimeError):
+    pass
 
 
-def windows(codes):
-    """(code, t_start, t_meas, t_end) for each code: settle 0.6 ns + 1 cycle (the first code 8 ns more,
-    for the starver gates to settle after start-up), then N_MEAS+2 cycles."""
+# ---- stimulus -----------------------------------------------------------------
+# Slow side of the ring's speed at each corner against the typical 0.5 V curve. A window too
+# short for N_MEAS cycles fails the bench; it never shortens the measurement.
+SPEED = {"tt": 0.85, "ss": 0.62, "ff": 1.0}
+
+
+def period_guess(code, corner):
+    """Longest expected period at a code (seconds)."""
+    return 1.0 / (SPEED.get(corner, min(SPEED.values())) * 400e6 * 4.1 ** (code / 63))
+
+
+def windows(codes, corner):
+    """(code, start, measure from, end) for each code stepped in one transient."""
     out = []
     t = T_FIRST
-    for c in codes:
-        tp = period_guess(c)
-        t_meas = t + 0.6e-9 + tp + (T_SETTLE0 if c == codes[0] else 0.0)
-        t_end = t_meas + (N_MEAS + 2) * tp
+    for k, c in enumerate(codes):
+        tp = period_guess(c, corner)
+        t_meas = t + 0.6e-9 + tp + (T_SETTLE0 if k == 0 else 0.0)
+        t_end = t_meas + (N_MEAS + 1.5) * tp
         out.append((c, t, t_meas, t_end))
         t = t_end
     return out
@@ -84,191 +74,403 @@ def pwl_bit(win, bit, vdd, edge=20e-12):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def deck(inc, vdd, win, has_bias, tag):
-    t_stop = win[-1][3]
-    lines = [f"* lepus-quad ring bench, codes {win[0][0]}-{win[-1][0]} ({tag})"]
-    lines += [f".include {p}" for p in inc]
-    lines += [f"Vdd vdd 0 {vdd}", f"Vddr vddr 0 {vdd}"]
-    if has_bias:
-        lines += ["xbias vdd 0 vdd ib_cp ib ib_duty ib_cmp vpark 0 0 lq_bias",
-                  "Vcp ib_cp 0 0.7", "Vdu ib_duty 0 0.7", "Vcm ib_cmp 0 0.7"]
-    else:
-        lines += [f"Iib vdd ib {IB_RING}"]
-    lines += [f"Ven en 0 PWL(0 0 {T_EN:.3e} 0 {T_EN + 20e-12:.3e} {vdd})",
-              f"Vctl vctl 0 {VCTLS[0]}"]
+def corner_header(header, vdd, temp):
+    """The corner's header at another supply and temperature; process and R/C corner stay."""
+    with open(header) as fh:
+        text = fh.read()
+    if len(re.findall(r"^\.temp\s", text, flags=re.M)) != 1:
+        raise MeasureError(f"{header}: expected one .temp line")
+    if len(re.findall(r"^\.param\s+vdd\s*=", text, flags=re.M)) != 1:
+        raise MeasureError(f"{header}: expected one .param vdd line")
+    text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+    text = re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+    return text
+
+
+def ring_deck(includes, vdd, codes, vctls, tag, corner, dib=0.0):
+    """One transient a control: lq_bias feeds the ring, the code steps a window each."""
+    win = windows(codes, corner)
+    lines = [f"* ring bench {tag}"]
+    lines += [f".include {p}" for p in includes]
+    lines += [f"Vdd  vdd  0 {vdd}",
+              f"Vddr vddr 0 {vdd}",
+              "xbias vdd 0 vdd ib_cp ib_b ib_duty vpark 0 0 lq_bias",
+              "Vcp  ib_cp   0 0.7",
+              "Vdu  ib_duty 0 0.7",
+              "Vib  ib_b ib 0"]
+    if dib:
+        lines.append(f"Idib 0 ib {dib:.4e}")
+    lines += [f"Ven  en   0 PWL(0 0 {T_EN:.3e} 0 {T_EN + 20e-12:.3e} {vdd})",
+              f"Vctl vctl 0 {vctls[0]}"]
     for b in range(6):
         lines.append(f"Vb{b} b{b} 0 {pwl_bit(win, b, vdd)}")
-    lines += ["xring vddr 0 en vctl ib b0 b1 b2 b3 b4 b5 osc lq_ring", f"Cload osc 0 {C_LOAD}",
-              ".options method=trap", ".control"]
-    for k, v in enumerate(VCTLS):
-        lines += [f"alter Vctl dc = {v}", f"tran 2p {t_stop:.6e} 0 {TMAX:.3e}",
+    lines += ["xring vddr 0 en vctl ib b0 b1 b2 b3 b4 b5 osc lq_ring",
+              f"Cload osc 0 {C_LOAD}",
+              ".options method=trap",
+              ".control",
+              "op",
+              "let ib_op = i(Vib)",
+              "let vpark_op = v(vpark)",
+              f"print ib_op vpark_op > {tag}_op.txt"]
+    for k, v in enumerate(vctls):
+        lines += [f"alter Vctl dc = {v}",
+                  f"tran 2p {win[-1][3]:.6e} 0 {TMAX:.3e}",
                   f"wrdata {tag}_v{k}.dat v(osc) i(Vddr)"]
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", win
+
+
+def park_deck(includes, vdd, tag):
+    """lq_bias at the three park levels, operating point only."""
+    lines = [f"* park levels {tag}"]
+    lines += [f".include {p}" for p in includes]
+    lines += [f"Vdd vdd 0 {vdd}"]
+    for name, lo, hi in (("m", "0", "0"), ("l", "vdd", "0"), ("h", "0", "vdd")):
+        lines += [f"xb{name} vdd 0 vdd cp{name} rg{name} du{name} vp{name} {lo} {hi} lq_bias",
+                  f"Vc{name} cp{name} 0 0.7", f"Vr{name} rg{name} 0 0.9", f"Vd{name} du{name} 0 0.7"]
+    lines += [".control", "op",
+              "let vpark = v(vpm)",
+              "let vpark_lo = v(vpl)",
+              "let vpark_hi = v(vph)",
+              f"print vpark vpark_lo vpark_hi > {tag}_op.txt",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_dat(path):
-    t, v, i = [], [], []
+# ---- measurement ------------------------------------------------------------
+def read_wave(path):
+    """time, osc and ring supply current from wrdata; anything unreadable fails."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{os.path.basename(path)} is missing")
+    rows = []
     with open(path) as fh:
-        for line in fh:
-            p = line.split()
-            if len(p) < 4:
+        for n, line in enumerate(fh, 1):
+            parts = line.split()
+            if not parts:
                 continue
+            if len(parts) != 4:
+                raise MeasureError(f"{os.path.basename(path)}:{n}: {len(parts)} columns, not 4")
             try:
-                t.append(float(p[0])); v.append(float(p[1])); i.append(float(p[3]))
+                rows.append([float(x) for x in parts])
             except ValueError:
-                continue
-    return t, v, i
+                raise MeasureError(f"{os.path.basename(path)}:{n}: not a number")
+    if len(rows) < 2:
+        raise MeasureError(f"{os.path.basename(path)} holds no waveform")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise MeasureError(f"{os.path.basename(path)}: time does not rise")
+    return a[:, 0], a[:, 1], a[:, 3]
+
+
+def read_values(path):
+    """name = number lines; anything else fails."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{os.path.basename(path)} is missing")
+    out = {}
+    with open(path) as fh:
+        lines = fh.readlines()
+    for line in lines:
+        if not line.strip():
+            continue
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not m:
+            raise MeasureError(f"{os.path.basename(path)}: unreadable line '{line.strip()}'")
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise MeasureError(f"{os.path.basename(path)}: {m.group(1)} is not a number")
+    return out
 
 
 def crossings(t, v, th, lo, hi):
-    """Rising and falling crossing times of th in [lo, hi], linear interpolation."""
-    rise, fall = [], []
-    for k in range(1, len(t)):
-        if t[k] < lo:
-            continue
-        if t[k - 1] > hi:
-            break
-        a, b = v[k - 1] - th, v[k] - th
-        if a < 0 <= b or a >= 0 > b:
-            tc = t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a) if b != a else t[k]
-            if lo <= tc <= hi:
-                (rise if a < 0 else fall).append(tc)
-    return rise, fall
+    """Rising and falling crossings of th within [lo, hi], linearly interpolated."""
+    m = (t >= lo) & (t <= hi)
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return np.array([]), np.array([])
+    k0, k1 = max(idx[0] - 1, 0), idx[-1]
+    tt, vv = t[k0:k1 + 1], v[k0:k1 + 1] - th
+    a, b = vv[:-1], vv[1:]
+    up = np.nonzero((a < 0) & (b >= 0))[0]
+    dn = np.nonzero((a >= 0) & (b < 0))[0]
+    tu = tt[up] + (tt[up + 1] - tt[up]) * (-a[up]) / (b[up] - a[up])
+    td = tt[dn] + (tt[dn + 1] - tt[dn]) * (-a[dn]) / (b[dn] - a[dn])
+    return tu[(tu >= lo) & (tu <= hi)], td[(td >= lo) & (td <= hi)]
 
 
-def measure(t, v, i, win, vdd, what):
-    res = {}
-    th = vdd / 2
+def frequency_duty(t, v, th, lo, hi, n_min=N_MEAS):
+    """Frequency over whole cycles between the first and last rising crossing, and duty."""
+    rise, fall = crossings(t, v, th, lo, hi)
+    if len(rise) < n_min + 1:
+        raise MeasureError(f"{len(rise)} rising edges, {n_min + 1} needed")
+    per = (rise[-1] - rise[0]) / (len(rise) - 1)
+    highs = []
+    for r in rise[:-1]:
+        nxt = fall[fall > r]
+        if len(nxt):
+            highs.append(nxt[0] - r)
+    if len(highs) < n_min:
+        raise MeasureError("falling edges missing")
+    return 1.0 / per, 100.0 * np.mean(highs) / per, rise[0], rise[-1]
+
+
+def mean_current(t, i, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasureError("no samples for the supply current")
+    return -np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
+
+
+def measure_windows(t, v, i, win, vdd):
+    """f (Hz), duty (%) and ring supply current (A) for every code window."""
+    out = {}
     for (c, _, t_meas, t_end) in win:
-        rise, fall = crossings(t, v, th, t_meas, t_end)
-        if len(rise) < N_MEAS + 1:
-            raise RuntimeError(f"{what}: code {c}: only {len(rise)} rising edges of osc in its window")
-        r0, r1 = rise[0], rise[-1]
-        n = len(rise) - 1
-        per = (r1 - r0) / n
-        highs = []
-        for r in rise[:-1]:
-            nxt = [f for f in fall if f > r]
-            if nxt:
-                highs.append(nxt[0] - r)
-        if len(highs) < N_MEAS:
-            raise RuntimeError(f"{what}: code {c}: falling edges of osc missing")
-        duty = 100.0 * (sum(highs) / len(highs)) / per
-        # average ring supply current between r0 and r1 (trapezoidal)
-        q = 0.0
-        for k in range(1, len(t)):
-            if t[k] <= r0 or t[k - 1] >= r1:
-                continue
-            ta, tb = max(t[k - 1], r0), min(t[k], r1)
-            q += 0.5 * (i[k - 1] + i[k]) * (tb - ta)
-        res[c] = (1.0 / per, duty, -q / (r1 - r0))
-    return res
+        try:
+            f, duty, r0, r1 = frequency_duty(t, v, vdd / 2, t_meas, t_end)
+        except MeasureError as err:
+            raise MeasureError(f"code {c}: {err}")
+        out[c] = (f, duty, mean_current(t, i, r0, r1))
+    return out
+
+
+# ---- figures ------------------------------------------------------------------
+def steps_at(f_mid, codes):
+    """Step f(c+1) - f(c) at the middle control for each adjacent pair present."""
+    return {c: f_mid[c + 1] - f_mid[c] for c in codes if c + 1 in f_mid}
+
+
+def overlap_steps(f, codes):
+    lo, mid, hi = f[VCTLS[0]], f[VCTL_MID], f[VCTLS[-1]]
+    vals = []
+    for c, s in steps_at(mid, codes).items():
+        if s <= 0:
+            return -99.0
+        vals.append((hi[c] - lo[c + 1]) / s)
+    return min(vals)
+
+
+def kappa(f, codes):
+    """Chord and local slopes, %/V of f at the middle control."""
+    chord, local = {}, {}
+    for c in codes:
+        mid = f[VCTL_MID][c]
+        chord[c] = 100.0 * (f[VCTLS[-1]][c] - f[VCTLS[0]][c]) / (VCTLS[-1] - VCTLS[0]) / mid
+        local[c] = [100.0 * (f[b][c] - f[a][c]) / (b - a) / mid for a, b in zip(VCTLS[:-1], VCTLS[1:])]
+    return chord, local
+
+
+def spread(values):
+    """Largest slow-down (fmax - fmin)/fmax and speed-up (fmax - fmin)/fmin."""
+    hi, lo = max(values), min(values)
+    if lo <= 0:
+        raise MeasureError("a drift frequency is not positive")
+    return (hi - lo) / hi, (hi - lo) / lo
+
+
+def interpolate_codes(known, codes):
+    """Linear interpolation over the code of values measured at a few codes."""
+    ks = sorted(known)
+    return {c: float(np.interp(c, ks, [known[k] for k in ks])) for c in codes}
+
+
+def hold_margin(f, codes, vpark, slow, fast):
+    """Least reach from the park level less drift and half the code's step, in %."""
+    mid = f[VCTL_MID]
+    worst = None
+    for c in codes:
+        nb = [abs(mid[c + 1] - mid[c])] if c + 1 in mid else []
+        nb += [abs(mid[c] - mid[c - 1])] if c - 1 in mid else []
+        if not nb:
+            continue
+        curve = PchipInterpolator(VCTLS, [f[v][c] for v in VCTLS])
+        fp = float(curve(vpark))
+        half = max(nb) / 2 / fp
+        up = (f[VCTLS[-1]][c] - fp) / fp - slow[c] - half
+        down = (fp - f[VCTLS[0]][c]) / fp - fast[c] - half
+        m = 100.0 * min(up, down)
+        worst = m if worst is None else min(worst, m)
+    if worst is None:
+        raise MeasureError("hold margin needs adjacent codes")
+    return worst
+
+
+# ---- runs -----------------------------------------------------------------------
+def run_ngspice(folder, tag, deck):
+    with open(os.path.join(folder, f"{tag}.sp"), "w") as fh:
+        fh.write(deck)
+    with open(os.path.join(folder, f"{tag}.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, f"{tag}.log")) as fh:
+        text = fh.read()
+    if rc != 0:
+        raise MeasureError(f"ngspice failed on {tag}.sp (exit {rc}); see {tag}.log")
+    for bad in ("Error", "error:", "singular", "Timestep too small", "aborted"):
+        if bad in text:
+            raise MeasureError(f"'{bad}' in {tag}.log")
+
+
+def table_job(folder, includes, vdd, codes, vctls, tag, corner, dib=0.0):
+    for name in os.listdir(folder):
+        if name.startswith(tag + "_"):
+            os.remove(os.path.join(folder, name))
+    deck, win = ring_deck(includes, vdd, codes, vctls, tag, corner, dib)
+    run_ngspice(folder, tag, deck)
+    op = read_values(os.path.join(folder, f"{tag}_op.txt"))
+    res = {}
+    for k, v in enumerate(vctls):
+        t, vo, io = read_wave(os.path.join(folder, f"{tag}_v{k}.dat"))
+        if t[-1] < 0.999 * win[-1][3]:
+            raise MeasureError(f"{tag}: transient at vctl {v} V stopped early")
+        try:
+            res[v] = measure_windows(t, vo, io, win, vdd)
+        except MeasureError as err:
+            raise MeasureError(f"{tag} vctl {v} V: {err}")
+    return res, op
+
+
+def measure(env, folder, codes=CODES, drift=True, jobs=JOBS):
+    """Ring table, drift and figures at env's corner; CSVs into folder; raises on any failure."""
+    t_start = time.time()
+    codes = sorted(set(codes))
+    if not codes or codes[0] < 0 or codes[-1] > 63:
+        raise MeasureError("codes must lie in 0..63")
+    benchenv.spiceinit(folder)
+    with open(env.netlist) as fh:
+        net = fh.read().lower()
+    for cell in ("lq_ring", "lq_bias"):
+        if f".subckt {cell}" not in net:
+            raise MeasureError(f"the netlist holds no {cell}")
+    includes = env.includes()
+
+    todo = []
+    for k in range(0, len(codes), CHUNK):
+        todo.append(("table", f"t{k // CHUNK}", includes, codes[k:k + CHUNK], VCTLS, env.vdd, 0.0))
+    dcodes = [c for c in DRIFT_CODES if codes[0] <= c <= codes[-1]] if drift else []
+    if drift:
+        dcodes = sorted(set(dcodes) | {codes[0], codes[-1]})
+        for n, (vd, tc) in enumerate(DRIFT_ENDS):
+            hp = os.path.join(folder, f"header_d{n}.spice")
+            with open(hp, "w") as fh:
+                fh.write(corner_header(env.header, vd, tc))
+            todo.append(("drift", f"d{n}", [hp, env.netlist], dcodes, DRIFT_VCTLS, vd, 0.0))
+    fcodes = [c for c in DFDIB_CODES if c in codes] or [codes[len(codes) // 2]]
+    todo.append(("dfdib", "ib", includes, fcodes, (VCTL_MID,), env.vdd, DIB))
+    todo.append(("park", "pk", includes, None, None, env.vdd, 0.0))
+
+    def work(job):
+        kind, tag, inc, cs, vs, vd, dib = job
+        if kind == "park":
+            run_ngspice(folder, tag, park_deck(inc, vd, tag))
+            return job, read_values(os.path.join(folder, f"{tag}_op.txt")), None
+        res, op = table_job(folder, inc, vd, cs, vs, tag, env.corner, dib)
+        return job, res, op
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        done = list(pool.map(work, todo))
+
+    f = {v: {} for v in VCTLS}
+    duty = {v: {} for v in VCTLS}
+    iring = {}
+    ib_op = []
+    drift_rows = []
+    f_dib = {}
+    for (kind, tag, inc, cs, vs, vd, dib), res, op in done:
+        if kind == "table":
+            ib_op.append(abs(op["ib_op"]))
+            for v in VCTLS:
+                for c, (fc, dc, ic) in res[v].items():
+                    f[v][c], duty[v][c] = fc / 1e6, dc
+                    if v == VCTL_MID:
+                        iring[c] = ic
+        elif kind == "drift":
+            tc = DRIFT_ENDS[int(tag[1:])][1]
+            for v in vs:
+                for c, (fc, _, _) in res[v].items():
+                    drift_rows.append((c, v, vd, tc, fc / 1e6))
+        elif kind == "dfdib":
+            ib_dib = abs(op["ib_op"])
+            for c, (fc, _, _) in res[VCTL_MID].items():
+                f_dib[c] = fc / 1e6
+        else:
+            park = res
+    for v in VCTLS:
+        if sorted(f[v]) != codes:
+            raise MeasureError(f"codes missing at vctl {v} V")
+    ib = float(np.mean(ib_op))
+
+    with open(os.path.join(folder, "ring_table.csv"), "w") as fh:
+        fh.write("code," + ",".join(f"f_{str(v).replace('.', 'p')}_mhz" for v in VCTLS) + ","
+                 + ",".join(f"duty_{str(v).replace('.', 'p')}_pct" for v in VCTLS) + ",iring_0p9_ua\n")
+        for c in codes:
+            fh.write(f"{c}," + ",".join(f"{f[v][c]:.3f}" for v in VCTLS) + ","
+                     + ",".join(f"{duty[v][c]:.3f}" for v in VCTLS) + f",{iring[c] * 1e6:.2f}\n")
+    with open(os.path.join(folder, "ring_drift.csv"), "w") as fh:
+        fh.write("code,vctl_v,vdd_v,temp_c,f_mhz\n")
+        for row in sorted(drift_rows):
+            fh.write("%d,%g,%g,%g,%.3f\n" % row)
+
+    figs = {}
+    mid = f[VCTL_MID]
+    st = steps_at(mid, codes)
+    if st:
+        figs["overlap_steps"] = overlap_steps(f, codes)
+        figs["step_ratio"] = (max(st.values()) / min(st.values())) if min(st.values()) > 0 else 99.0
+        figs["step_min_mhz"] = min(st.values())
+        figs["step_max_mhz"] = max(st.values())
+    figs["f_low_mhz"] = min(f[VCTLS[0]].values())
+    figs["f_high_mhz"] = max(f[VCTLS[-1]].values())
+    figs["duty_err_pct"] = max(abs(duty[v][c] - 50.0) for v in VCTLS for c in codes)
+    chord, local = kappa(f, codes)
+    figs["kappa_min_pct_v"] = min(chord.values())
+    figs["kappa_max_pct_v"] = max(chord.values())
+    figs["kappa_local_min_pct_v"] = min(min(x) for x in local.values())
+    figs["kappa_local_max_pct_v"] = max(max(x) for x in local.values())
+    figs["kappa_local_ratio_min"] = min(min(x) / chord[c] for c, x in local.items())
+    figs["kappa_local_ratio_max"] = max(max(x) / chord[c] for c, x in local.items())
+    vpark = park["vpark"]
+    figs["vpark_v"] = vpark
+    figs["vpark_lo_v"] = park["vpark_lo"]
+    figs["vpark_hi_v"] = park["vpark_hi"]
+    for c, name in ((codes[0], "f0_park_mhz"), (codes[-1], "f63_park_mhz")):
+        figs[name] = float(PchipInterpolator(VCTLS, [f[v][c] for v in VCTLS])(vpark))
+    if drift:
+        spreads, slow_k, fast_k, gains = [], {}, {}, []
+        for c in dcodes:
+            for v in DRIFT_VCTLS:
+                pts = [r[4] for r in drift_rows if r[0] == c and r[1] == v] + [f[v][c]]
+                if len(pts) != len(DRIFT_ENDS) + 1:
+                    raise MeasureError(f"drift points missing at code {c}, {v} V")
+                s, q = spread(pts)
+                spreads.append(100.0 * q)
+                if v == VCTL_MID:
+                    slow_k[c], fast_k[c] = s, q
+            by = {(r[2], r[3]): r[4] for r in drift_rows if r[0] == c and r[1] == VCTL_MID}
+            g = [(by[(1.89, tc)] - by[(1.71, tc)]) / 0.18 / mid[c] for tc in (-40.0, 105.0)]
+            gains.append(100.0 * float(np.mean(g)))
+        figs["drift_pct"] = max(spreads)
+        figs["supply_gain_pct_v"] = max(gains, key=abs)
+        if st:
+            figs["hold_margin_pct"] = hold_margin(f, codes, vpark, interpolate_codes(slow_k, codes),
+                                                  interpolate_codes(fast_k, codes))
+    figs["dfdib_pct_pct"] = max(ib / DIB * (f_dib[c] - mid[c]) / mid[c] for c in f_dib)
+    pc = min(codes, key=lambda c: abs(mid[c] - 1200.0))
+    figs["power_mw"] = (iring[pc] + ib) * env.vdd * 1e3
+    figs["power_code"] = pc
+    figs["ib_ring_ua"] = ib * 1e6
+    figs["sim_min"] = (time.time() - t_start) / 60.0
+    return figs
 
 
 def main():
-    t_start = time.time()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and folder and vdd):
-        sys.exit("ring: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD must be set "
-                 "(run it through signoff)")
-    vdd = float(vdd)
-    for p in (header, netlist):
-        if not os.path.exists(p):
-            sys.exit(f"ring: {p} is missing")
-    os.makedirs(folder, exist_ok=True)
-    with open(netlist) as fh:
-        net = fh.read().lower()
-    if ".subckt lq_ring" not in net:
-        sys.exit("ring: the netlist holds no lq_ring")
-    has_bias = ".subckt lq_bias" in net
-    if not has_bias:
-        print("ring: no lq_bias in the netlist, ib from an ideal 40 uA source")
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    inc = [header, netlist]
-    procs = []
-    wins = []
-    for h, codes in enumerate(HALVES):
-        tag = f"half{h}"
-        win = windows(codes)
-        wins.append((tag, win))
-        for k in range(len(VCTLS)):
-            p = os.path.join(folder, f"{tag}_v{k}.dat")
-            if os.path.exists(p):
-                os.remove(p)
-        with open(os.path.join(folder, f"{tag}.sp"), "w") as fh:
-            fh.write(deck(inc, vdd, win, has_bias, tag))
-        log = open(os.path.join(folder, f"{tag}.log"), "w")
-        procs.append((tag, subprocess.Popen(["ngspice", "-b", f"{tag}.sp"], cwd=folder,
-                                            stdout=log, stderr=subprocess.STDOUT), log))
-    for tag, p, log in procs:
-        rc = p.wait()
-        log.close()
-        text = open(os.path.join(folder, f"{tag}.log")).read()
-        if rc != 0:
-            sys.exit(f"ring: ngspice failed on {tag}.sp (exit {rc}); see {tag}.log")
-        for bad in ("Error", "error:", "singular", "Timestep too small", "aborted"):
-            if bad in text:
-                sys.exit(f"ring: '{bad}' in {tag}.log")
-    f = {v: {} for v in VCTLS}
-    duty = {v: {} for v in VCTLS}
-    iring = {v: {} for v in VCTLS}
+    env = benchenv.read("ring")
+    # LQ_JOBS lowers the process count where a machine's share is smaller
+    jobs = int(os.environ.get("LQ_JOBS", JOBS))
     try:
-        for tag, win in wins:
-            for k, v in enumerate(VCTLS):
-                p = os.path.join(folder, f"{tag}_v{k}.dat")
-                if not os.path.exists(p):
-                    raise RuntimeError(f"{tag}: no waveform at vctl {v} V")
-                t, vo, io = read_dat(p)
-                if not t or t[-1] < 0.999 * win[-1][3]:
-                    raise RuntimeError(f"{tag}: transient at vctl {v} V stopped early")
-                for c, (fc, dc, ic) in measure(t, vo, io, win, vdd, f"{tag} vctl {v}").items():
-                    f[v][c] = fc / 1e6
-                    duty[v][c] = dc
-                    iring[v][c] = ic
-    except RuntimeError as e:
-        sys.exit(f"ring: {e}")
-    lo, mid, hi = VCTLS
-    for v in VCTLS:
-        if sorted(f[v]) != CODES:
-            sys.exit(f"ring: codes missing at vctl {v} V")
-    with open(os.path.join(folder, "ring_table.csv"), "w") as fh:
-        fh.write("code,f_0p5_mhz,f_0p9_mhz,f_1p3_mhz,duty_0p5_pct,duty_0p9_pct,duty_1p3_pct,"
-                 "iring_0p9_ua\n")
-        for c in CODES:
-            fh.write(f"{c},{f[lo][c]:.3f},{f[mid][c]:.3f},{f[hi][c]:.3f},{duty[lo][c]:.3f},"
-                     f"{duty[mid][c]:.3f},{duty[hi][c]:.3f},{iring[mid][c] * 1e6:.2f}\n")
-    steps = [f[mid][c + 1] - f[mid][c] for c in CODES[:-1]]
-    if min(steps) <= 0:
-        c = steps.index(min(steps))
-        print(f"ring: f(0.9 V) does not rise from code {c} to {c + 1}")
-    overlap = min((f[hi][c] - f[lo][c + 1]) / (f[mid][c + 1] - f[mid][c])
-                  if f[mid][c + 1] != f[mid][c] else -99.0 for c in CODES[:-1])
-    kap = [100.0 * (f[hi][c] - f[lo][c]) / (hi - lo) / f[mid][c] for c in CODES]
-    derr = max(abs(duty[v][c] - 50.0) for v in VCTLS for c in CODES)
-    pc = min(CODES, key=lambda c: abs(f[mid][c] - 1200.0))
-    pw = (iring[mid][pc] + IB_RING) * vdd * 1e3
-    figs = [
-        ("f_low_mhz", min(f[lo].values())),
-        ("f_high_mhz", max(f[hi].values())),
-        ("overlap_steps", overlap),
-        ("step_ratio", max(steps) / min(steps) if min(steps) > 0 else 99.0),  # 99: not monotonic
-        ("step_min_mhz", min(steps)),
-        ("step_max_mhz", max(steps)),
-        ("duty_err_pct", derr),
-        ("kappa_min_pct_v", min(kap)),
-        ("kappa_max_pct_v", max(kap)),
-        ("f0_park_mhz", f[mid][0]),
-        ("f63_park_mhz", f[mid][63]),
-        ("power_mw", pw),
-        ("power_code", pc),
-        ("sim_min", (time.time() - t_start) / 60.0),
-    ]
-    for name, val in figs:
+        figs = measure(env, env.folder, jobs=jobs)
+    except (MeasureError, OSError) as err:
+        benchenv.fail("ring", str(err))
+    for name, val in figs.items():
         print(f"{name} = {val:.4g}")
 
 
