@@ -6,9 +6,11 @@
 * Decides on clk's rising edge: dec = 1 when inp > inn, held until the next rising edge.
 * tail: W=4 on clk, sinks ~0.5 mA at the start of a decision
 XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* input pair: W=8 L=0.5 in 4 fingers, area for a 10 mV 3-sigma offset (about 0.5 deg)
-XIP dp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 m=1 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XIN dn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 m=1 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* input pair: W=8 L=0.5 in 4 fingers, area for a 10 mV 3-sigma offset (about 0.5 deg). The pair is
+* lvt: lq_qdet's outputs sit near 0.65 V at ss, 1.71 V and -40 C, where a standard pair never
+* resolved and the latch kept the previous decision.
+XIP dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 m=1 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XIN dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 m=1 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * cross-coupled nfets (W=2, L=0.3 for matching) and pfets (W=2, L=0.3)
 XNL ol or dp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNR or ol dn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -68,10 +68,11 @@ XMNS2P vbuf dn    nbm  vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 m=1        
 XMND   vctl dnb   vctl vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1          ad=0.435 as=0.435 pd=3.58  ps=3.58  $ half-size dummy for MNS1's channel charge
 
 * ---- buffer input
-* vctl while running, vpark while parked.
-XMIN1 inp parkb vctl  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate for 0.5-1.3 V
-XMIP1 inp park  vctl  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN2 inp park  vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpark ~0.9 V: NMOS alone passes it
+* vctl while running, vpark while parked. The switches' nfets are lvt: at 1.71 V and -40 C a
+* standard nfet and pfet both barely conduct at mid-rail.
+XMIN1 inp parkb vctl  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate for 0.5-1.3 V
+XMIP1 inp park  vctl  vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN2 inp park  vpark vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpark ~0.9 V: an lvt NMOS alone passes it
 * ---- buffer: NMOS-pair OTA, inputs above ~0.7 V
 XMNP1 an1  inp  tn  vss sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=1 m=4  mult=4  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair: gm ~0.7 mS at 65 uA a side (park); 32 um2 for offset
 XMNP2 vbuf vbuf tn  vss sky130_fd_pr__nfet_01v8 w=16 l=0.5  nf=1 m=4  mult=4  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unity-gain feedback side
@@ -90,10 +91,12 @@ XMPTB tpb  pd    vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1    nf=1 m=18 mult=18 ad
 XMPTS tp   parkb tpb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1          ad=1.16 as=1.16 pd=8.58  ps=8.58  $ park switch
 * ---- park outputs
 * park = 1 opens the pump's vctl switches and drives vctl and vc1 from the buffer.
-XMON1 vctl park  vbuf vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 m=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ transmission gate to vctl
-XMOP1 vctl parkb vbuf vdd sky130_fd_pr__pfet_01v8 w=4  l=0.15 nf=1 m=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMON2 vc1  park  vbuf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ to vc1 (35 pF): ~300 ohm, 11 ns
-XMOP2 vc1  parkb vbuf vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The nfets are lvt for the same mid-rail reason: with standard ones the vc1 gate measured about
+* 6 kohm at ss, 1.71 V and -40 C, and vc1 was still 80 mV off vpark after 0.3 us.
+XMON1 vctl park  vbuf vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 m=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ transmission gate to vctl
+XMOP1 vctl parkb vbuf vdd sky130_fd_pr__pfet_01v8     w=4  l=0.15 nf=1 m=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMON2 vc1  park  vbuf vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ to vc1 (35 pF): ~300 ohm, 11 ns
+XMOP2 vc1  parkb vbuf vdd sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XCBUF vbuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ 0.2 pF holds vbuf through switching
 
 * ---- wire estimates

@@ -12,6 +12,8 @@ Cwn1 n1 vss 2f $ wire estimate
 
 * ---- output stage
 * The W=6 nfet sinks ~2.5 mA: edges on 250 fF near 120 ps (20-80 %) at tt, rise = fall by the P/N ratio.
+* The pfet's share falls from hot to cold, so rise over fall runs from 0.95 (ss) to 1.30 (ss at
+* -40 C). A wider pfet centres it but moves the pin duty through lq_div2 from 1.1 to 1.7 % at -40 C.
 Xp2 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=4 m=1 ad=2.465 as=3.6975 pd=18.16 ps=27.24
 Xn2 y n1 vss vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=4 m=1 ad=0.87  as=1.305  pd=7.16  ps=10.74
 Cwy y vss 5f $ wire estimate

@@ -21,8 +21,8 @@ Xif2p fbs  fi  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 m=1 ad=0.3654 
 * in for one inverter so that up and upb cross together.
 Xu1p  ua  rst  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84: precharge of X within the reference's low phase; off during reset
 Xu2p  ux  refs ua  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84: clocked precharge, in series with the reset pfet
-Xu3n  ux  rst  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ W=1.0: reset pulls X low in ~30 ps (part of the reset delay)
-Xu4p  ub  ux   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ W=1.68: lifts Ub fast after reset (ends the pulse)
+Xu3n  ux  rst  vss vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 nf=1 m=1 ad=0.406  as=0.406  pd=3.38 ps=3.38 $ W=1.4: reset pulls X low fast (part of the reset delay)
+Xu4p  ub  ux   vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 nf=1 m=1 ad=0.725  as=0.725  pd=5.58 ps=5.58 $ W=2.5: lifts Ub fast after reset (ends the pulse); 1.68 left 230 ps of reset at ss
 Xu5n  ub  refs um  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ W=1.26: clock on top, so Ub shares no charge with um while the clock is low
 Xu6n  um  ux   vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ W=1.26: with the device above, Ub falls ~30 ps after refs
 Xu7n  u1  ub   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ W=1.0: u1 drives upb's driver and the reset NAND; sized so upb crosses with up
@@ -37,8 +37,8 @@ Xu10p up  ut   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=1 ad=0.4872 
 * ---- dn flop and drivers, the same devices
 Xd1p  da  rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xu1p
 Xd2p  dx  fbs da  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xu2p
-Xd3n  dx  rst vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ as Xu3n
-Xd4p  db  dx  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as Xu4p
+Xd3n  dx  rst vss vss sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 nf=1 m=1 ad=0.406  as=0.406  pd=3.38 ps=3.38 $ as Xu3n
+Xd4p  db  dx  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 nf=1 m=1 ad=0.725  as=0.725  pd=5.58 ps=5.58 $ as Xu4p
 Xd5n  db  fbs dm  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ as Xu5n
 Xd6n  dm  dx  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ as Xu6n
 Xd7n  d1  db  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ as Xu7n
@@ -60,7 +60,7 @@ Xr3n  rn1 d1   rq2 vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   
 Xr4n  rq2 u1   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1 m=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ W=1.0
 Xr5p  rn1 u1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84: ends the reset when either pulse is over
 Xr6p  rn1 d1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84
-Xr7p  rst rn1  vdd vdd sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 nf=1 m=1 ad=0.609  as=0.609  pd=4.78 ps=4.78 $ rst = NAND(rn1, rstb): W=2.1 raises rst (~6 fF) fast, a large share of the reset delay
+Xr7p  rst rn1  vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 nf=1 m=1 ad=0.928  as=0.928  pd=6.98 ps=6.98 $ rst = NAND(rn1, rstb): W=3.2 raises rst (~7 fF) fast, a large share of the reset delay
 Xr8p  rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W=0.42: rstb=0 holds rst high, static
 Xr9n  rst rn1  rq3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84: ends the reset
 Xr10n rq3 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W=0.84

@@ -30,17 +30,18 @@ Cwxnr xnr vss 2f $ wire estimate
 * ---- filters: three RC sections a side
 * From a pole search for the fastest 0.1 deg settling with >= 57 dB at 1.2 GHz (the XOR's rate at
 * I = 300 MHz) and R1 >= 5 kohm, which sets the gate's dissipation (~0.1 mW a side): 7.2 kohm and
-* 0.52 pF, 13 kohm and 0.10 pF, 30 kohm and 0.11 pF. res_high_po 0.35 um: R = 0.96 k + 0.995 k/um.
+* 0.52 pF, 13 kohm and 0.10 pF, 30 kohm and 0.11 pF, then every capacitor cut to 0.77 so that the
+* high-RC corners settle within 50 ns. res_high_po 0.35 um: R = 0.96 k + 0.995 k/um.
 XRp1 xr mp1 vss sky130_fd_pr__res_high_po_0p35 l=6.27
-XCp1 mp1 vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
+XCp1 mp1 vss sky130_fd_pr__cap_mim_m3_1 w=14   l=14
 XRp2 mp1 mp2 vss sky130_fd_pr__res_high_po_0p35 l=12.1
-XCp2 mp2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp2 mp2 vss sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 XRp3 mp2 xp vss sky130_fd_pr__res_high_po_0p35 l=29.2
-XCp3 xp vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+XCp3 xp vss sky130_fd_pr__cap_mim_m3_1 w=6.4  l=6.4
 XRn1 xnr mn1 vss sky130_fd_pr__res_high_po_0p35 l=6.27
-XCn1 mn1 vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
+XCn1 mn1 vss sky130_fd_pr__cap_mim_m3_1 w=14   l=14
 XRn2 mn1 mn2 vss sky130_fd_pr__res_high_po_0p35 l=12.1
-XCn2 mn2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCn2 mn2 vss sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 XRn3 mn2 xn vss sky130_fd_pr__res_high_po_0p35 l=29.2
-XCn3 xn vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+XCn3 xn vss sky130_fd_pr__cap_mim_m3_1 w=6.4  l=6.4
 .ends lq_qdet
