@@ -1,6 +1,8 @@
 # -----------------------------------------------------------------------------
 # model.py  block tables, loop model fit, loop figures
 # -----------------------------------------------------------------------------
+import heapq
+import itertools
 import os
 import re
 import shutil
@@ -17,10 +19,13 @@ sys.path.insert(0, ROOT)
 import benchenv  # noqa: E402
 from model import drift, fit, jitter, linear, search  # noqa: E402
 
-RATIOS        = range(12, 25, 2)
-JITTER_RATIO  = 24
-NDIVS         = range(6, 13)
-LOCK_SCRIPT   = os.path.join(ROOT, "tests", "logic", "run_lock.py")
+RATIOS           = range(12, 25, 2)
+JITTER_RATIO     = 24
+NDIVS            = range(6, 13)
+PROCESSES        = 4          # ngspice processes at once over every characterisation
+NOISE_PROCESSES  = 3          # the noise run's own limit within those
+NOISE_RESERVE    = 1          # slots kept for the noise run while none of its runs goes
+LOCK_SCRIPT      = os.path.join(ROOT, "tests", "logic", "run_lock.py")
 
 
 class BenchError(RuntimeError):
@@ -28,15 +33,111 @@ class BenchError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
+# One pool of ngspice processes
+# -----------------------------------------------------------------------------
+class NgspiceSlots:
+    """Holds every ngspice run of this process to `count` at once while installed.
+
+    The block benches start ngspice through subprocess.run, each with its own parallelism; this
+    queues their runs on one pool and leaves the runs themselves unchanged. A free slot goes to
+    the waiting run whose folder comes first in `order` (a list of groups of folders; any other
+    folder last), first come, first served within a group, and `reserve` slots stay with the
+    first group until first_done(): a chain of short runs would otherwise lose its slot to a
+    waiting long run in the moment between two of its own. Slots that the first group already
+    holds count towards its reserve, so none stands idle while its chain waits on its own runs.
+    Each run's folder, deck and times go to a log.
+    """
+
+    def __init__(self, count, log_path, order=(), reserve=0):
+        self.free = count
+        self.rank = {os.path.abspath(folder): rank
+                     for rank, group in enumerate(order) for folder in group}
+        self.last = len(order)
+        self.reserve = reserve
+        self.log_path = log_path
+        self.turn = threading.Condition()
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.start = time.time()
+        self.rows = []
+        self.busy = 0
+        self.first_busy = 0
+        self.most = 0
+        self.plain_run = None
+
+    def _acquire(self, folder):
+        rank = self.rank.get(os.path.abspath(folder or "."), self.last)
+        ticket = (rank, next(self.tickets))
+        with self.turn:
+            heapq.heappush(self.waiting, ticket)
+            while (self.free <= (self._held() if rank else 0)
+                   or self.waiting[0] != ticket):
+                self.turn.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.busy += 1
+            if rank == 0:
+                self.first_busy += 1
+            self.most = max(self.most, self.busy)
+            self.turn.notify_all()
+        return rank
+
+    def _held(self):
+        return max(0, self.reserve - self.first_busy)
+
+    def first_done(self):
+        with self.turn:
+            self.reserve = 0
+            self.turn.notify_all()
+
+    def _release(self, rank, row):
+        with self.turn:
+            self.free += 1
+            self.busy -= 1
+            if rank == 0:
+                self.first_busy -= 1
+            self.rows.append(row)
+            self.turn.notify_all()
+
+    def run(self, args, *rest, **options):
+        program = args[0] if isinstance(args, (list, tuple)) and args else ""
+        if os.path.basename(str(program)) != "ngspice":
+            return self.plain_run(args, *rest, **options)
+        folder = options.get("cwd") or ""
+        rank = self._acquire(folder)
+        began = time.time()
+        try:
+            return self.plain_run(args, *rest, **options)
+        finally:
+            self._release(rank, (began - self.start, time.time() - self.start, folder,
+                                 str(args[-1])))
+
+    def __enter__(self):
+        self.plain_run = subprocess.run
+        subprocess.run = self.run
+        return self
+
+    def __exit__(self, *exc):
+        subprocess.run = self.plain_run
+        with open(self.log_path, "w") as handle:
+            handle.write("start_s,end_s,folder,deck\n")
+            for row in sorted(self.rows):
+                handle.write("%.1f,%.1f,%s,%s\n" % row)
+        return False
+
+
+# -----------------------------------------------------------------------------
 # Block characterisation, in parallel
 # -----------------------------------------------------------------------------
 def in_parallel(jobs):
-    """Run (name, function) jobs in threads; the first failure raises with its name."""
-    failures = {}
+    """Run (name, function) jobs in threads: {name: (result, minutes)}; the first failure raises
+    with its name once every job has ended."""
+    done, failures = {}, {}
 
     def run(name, function):
+        began = time.time()
         try:
-            function()
+            done[name] = (function(), (time.time() - began) / 60)
         except Exception as err:  # every failure of a block bench stops this bench
             failures[name] = err
 
@@ -48,6 +149,7 @@ def in_parallel(jobs):
     if failures:
         name, err = next(iter(failures.items()))
         raise BenchError(f"{name}: {type(err).__name__}: {err}")
+    return done
 
 
 def write_corner(path, env, ring_figures):
@@ -62,16 +164,13 @@ def write_corner(path, env, ring_figures):
             handle.write(f"{name},{ring_figures[name]:.6f}\n")
 
 
-def lock_point(folder):
-    """Band and control at ratio 24 from the ring table and park levels alone."""
-    partial = fit.Fit(fit.read_ring(folder), None, None, None, fit.read_corner(folder))
-    choice = search.choose(partial, JITTER_RATIO)
-    if choice.cal_fail:
-        raise BenchError(f"the band search fails at ratio {JITTER_RATIO}")
-    return choice.code, partial.ring.vctl_for(choice.code, JITTER_RATIO * fit.FREF)
+def characterise(env, tables, noise=True, drift=True):
+    """Every block's tables at env's corner into tables; lines that name the run of each.
 
-
-def characterise(env, tables):
+    The noise run does not wait for the ring table: noisechar.lock_point finds its band and
+    control at 1200 MHz by single-code runs at vdd / 2, while the table, pump, filter and delays
+    run beside it.
+    """
     try:
         import blockchar
         import noisechar
@@ -80,27 +179,55 @@ def characterise(env, tables):
         raise BenchError(f"a block bench is missing: {err}") from None
     sub = lambda name: os.path.join(env.folder, name)
     os.makedirs(tables, exist_ok=True)
+    # the noise run's chain is the longest, so its runs go first; the ring table's short drift
+    # runs come last and fill the end
+    slots = NgspiceSlots(PROCESSES, env.path("ngspice_runs.csv"),
+                         [(sub("lock"), sub("noise")), (sub("pump"), sub("lpf"), sub("delays"))],
+                         NOISE_RESERVE if noise else 0)
 
-    def ring_then_noise():
-        figures = ring.measure(env, sub("ring"), codes=range(64), drift=True)
-        for name in ("ring_table.csv", "ring_drift.csv"):
-            shutil.copy(os.path.join(sub("ring"), name), tables)
-        write_corner(os.path.join(tables, "corner.csv"), env, figures)
-        code, vctl = lock_point(tables)
-        noisechar.characterise(env, sub("noise"), code, vctl)
+    def ring_table():
+        return ring.measure(env, sub("ring"), codes=range(64), drift=drift, jobs=PROCESSES)
 
-    jobs = [("ring and noise", ring_then_noise),
+    def noise_run():
+        try:
+            code, vctl, f_hz = noisechar.lock_point(env, sub("lock"))
+            noisechar.characterise(env, sub("noise"), code, vctl, processes=NOISE_PROCESSES)
+        finally:
+            slots.first_done()
+        return code, vctl, f_hz
+
+    jobs = [("ring", ring_table),
             ("pump", lambda: blockchar.pump(env, sub("pump"))),
             ("lpf", lambda: blockchar.lpf(env, sub("lpf"))),
             ("delays", lambda: blockchar.delays(env, sub("delays")))]
-    in_parallel(jobs)
-    for source, names in (("pump", ("pump_table.csv", "pump_charge.csv")), ("lpf", ("lpf.csv",)),
-                          ("delays", ("delays.csv",)), ("noise", ("noise.csv", "noise_params.csv"))):
-        for name in names:
+    if noise:
+        jobs.insert(1, ("noise", noise_run))
+    with slots:
+        done = in_parallel(jobs)
+
+    write_corner(os.path.join(tables, "corner.csv"), env, done["ring"][0])
+    made = {"ring": ("ring_table.csv",) + (("ring_drift.csv",) if drift else ()),
+            "pump": ("pump_table.csv", "pump_charge.csv"), "lpf": ("lpf.csv",),
+            "delays": ("delays.csv",), "noise": ("noise.csv", "noise_params.csv")}
+    for source in done:
+        for name in made[source]:
             path = os.path.join(sub(source), name)
             if not os.path.exists(path):
                 raise BenchError(f"{source} wrote no {name}")
             shutil.copy(path, tables)
+
+    runs = {"ring": "ring.measure, 64 codes" + (" and the drift ends" if drift else ""),
+            "pump": "blockchar.pump", "lpf": "blockchar.lpf", "delays": "blockchar.delays"}
+    if noise:
+        code, vctl, f_hz = done["noise"][0]
+        runs["noise"] = (f"noisechar.lock_point (its runs in {sub('lock')}) found code {code}, "
+                         f"vctl {vctl:.4f} V ({f_hz / 1e6:.2f} MHz); noisechar.characterise there")
+    lines = [f"run {name}: {runs[name]} in {sub(name)}, {minutes:.2f} min, "
+             f"wrote {', '.join(made[name] + (('corner.csv',) if name == 'ring' else ()))}"
+             for name, (_, minutes) in done.items()]
+    lines.append(f"ngspice: at most {slots.most} processes at once, {len(slots.rows)} runs, "
+                 f"logged in {env.path('ngspice_runs.csv')}")
+    return lines, (done["noise"][0][:2] if noise else None)
 
 
 # -----------------------------------------------------------------------------
@@ -125,14 +252,28 @@ def lock_times(tables):
 # -----------------------------------------------------------------------------
 # Figures from one folder of tables
 # -----------------------------------------------------------------------------
-def figures(tables, with_lock=True):
-    """(figures as (name, value), lines without '=') from the tables in one folder."""
+FIGURE_RUNS = (
+    ("bw_min_mhz, bw_max_mhz, pm_min_deg, kappa_local_*, pump_gain_ua",
+     "the ring, pump, lpf and delays runs"),
+    ("vctl_min_v, vctl_max_v", "the ring run (table and park levels)"),
+    ("jitter_ps, jitter_*_ps", "the noise run, with the ring, pump, lpf and delays runs"),
+    ("drift_hold_margin_v", "the ring run's drift ends"),
+    ("lock_us, lock_us_n*", "tests/logic/run_lock.py, the logic around the plant on these tables"),
+)
+
+
+def figures(tables, with_lock=True, noise_point=None):
+    """(figures as (name, value), lines without '=') from the tables in one folder; noise_point
+    is the noise run's (code, vctl)."""
     model = fit.Fit.from_folder(tables)
+    choices = {ratio: search.choose(model, ratio) for ratio in RATIOS}
+    failed = [choice for choice in choices.values() if choice.cal_fail]
+    if failed:
+        raise BenchError("the band search fails (cal_fail) at " + "; ".join(
+            f"ratio {c.ratio}: code {c.code} counts {c.count_park} at vpark against "
+            f"{search.target(c.ratio)}" for c in failed))
     lines, rows = [], []
-    for ratio in RATIOS:
-        choice = search.choose(model, ratio)
-        if choice.cal_fail:
-            raise BenchError(f"the band search fails at ratio {ratio} ({choice})")
+    for ratio, choice in choices.items():
         gain = linear.loop_gain(model, ratio, choice.code, choice.itrim)
         bw, pm = linear.bandwidth_margin(model, ratio, choice.code, choice.itrim)
         rows.append((ratio, choice, gain, bw, pm))
@@ -144,6 +285,12 @@ def figures(tables, with_lock=True):
     parts = jitter.jitter(model, JITTER_RATIO, choice24.code, choice24.itrim)
     lines.append("jitter is an estimate from simulated sensitivities and device noise, "
                  "shaped by the sampled loop's transfer functions")
+    if noise_point is not None:
+        code, vctl = noise_point
+        band = "the same band" if code == choice24.code else "another band"
+        lines.append(f"jitter: noise run at code {code}, vctl {vctl:.3f} V; the search's band at "
+                     f"ratio {JITTER_RATIO} is code {choice24.code}, vctl {gain24.vctl:.3f} V "
+                     f"({band})")
 
     itrim_at = {ratio: choice.itrim for ratio, choice, _, _, _ in rows}
     try:
@@ -182,12 +329,14 @@ def main():
     start = time.time()
     env = benchenv.read("model")
     tables = env.path("tables")
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(start))
     try:
-        characterise(env, tables)
-        out, lines = figures(tables)
+        runs, noise_point = characterise(env, tables)
+        out, lines = figures(tables, noise_point=noise_point)
     except (BenchError, fit.FitError) as err:
         benchenv.fail("model", str(err))
-    for line in lines:
+    print(f"model bench at {env.corner} ({env.vdd:g} V, {env.temp:g} C), started {stamp}")
+    for line in runs + [f"from {names}: {source}" for names, source in FIGURE_RUNS] + lines:
         print(line)
     for name, value in out + [("sim_min", (time.time() - start) / 60)]:
         print(f"{name} = {value:.4g}")

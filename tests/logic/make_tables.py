@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
 # make_tables.py  corner tables for the logic bench
 # -----------------------------------------------------------------------------
+import hashlib
 import importlib.util
 import os
 import shutil
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -16,21 +18,16 @@ TABLES = ("ring_table.csv", "pump_table.csv", "pump_charge.csv", "lpf.csv", "del
           "corner.csv")
 
 # -----------------------------------------------------------------------------
-# Hand-typed corners
+# Hand-typed slipping loop
 # -----------------------------------------------------------------------------
-# f at 0.9 V for codes 0 and 63 (MHz), chord kappa (1/V), its curvature, pump current at
-# itrim 8 (uA), R (ohm), C1 and C2 (F), feedback delay at N = 6 and 12, reference and reset
-# delays (s). Range and park levels follow the ring bench's tt, ss and ff rows.
-PROVISIONAL = {
-    #          f0    f63   kappa  curve   icp    r       c1       c2       fb6      fb12     ref      reset    vdd   temp
-    "tt":   (500.0, 1500.0, 0.20, -0.25, 100.0, 13000, 35.0e-12, 1.20e-12, 1.10e-9, 1.20e-9, 0.25e-9, 150e-12, 1.80,  27),
-    "ss":   (400.0, 1290.0, 0.16, -0.25,  95.0, 14300, 36.8e-12, 1.26e-12, 1.55e-9, 1.70e-9, 0.35e-9, 200e-12, 1.71, 105),
-    "ff":   (560.0, 1900.0, 0.24, -0.25, 105.0, 11700, 33.2e-12, 1.14e-12, 0.80e-9, 0.90e-9, 0.18e-9, 110e-12, 1.89, -40),
-}
+# Pump current at itrim 8 (uA), R (ohm), C1 and C2 (F), feedback delay at N = 6 and 12,
+# reference and reset delays (s), supply (V) and temperature (C), typed by hand near tt.
+#          icp    r      c1        c2        fb6      fb12     ref      reset    vdd   temp
+SLIP_TT = (100.0, 13000, 35.0e-12, 1.20e-12, 1.10e-9, 1.20e-9, 0.25e-9, 150e-12, 1.80, 27)
 
-# Slipping loop: 4 % steps with 1200 MHz midway between codes 40 and 41, kappa 2 %/V, so
-# no control within 0.5 to 1.3 V reaches N = 12 in either band.
-SLIP = dict(base="tt", f_mid=1200.0, step=1.04, code_mid=40.5, kappa=0.02)
+# 4 % steps with 1200 MHz midway between codes 40 and 41, kappa 2 %/V, so no control within 0.5
+# to 1.3 V reaches N = 12 in either band.
+SLIP = dict(f_mid=1200.0, step=1.04, code_mid=40.5, kappa=0.02)
 
 
 def ring_rows(f_of):
@@ -42,15 +39,6 @@ def ring_rows(f_of):
         rows.append([code] + [f"{x:.3f}" for x in f] + ["50.0"] * len(CONTROLS)
                     + [f"{120.0 * f[2] / f_of(32, 0.9):.2f}"])
     return header, rows
-
-
-def band(f0, f63, kappa, curve):
-    ratio = (f63 / f0) ** (1.0 / (CODES - 1))
-
-    def f_of(code, v):
-        x = v - 0.9
-        return f0 * ratio ** code * (1.0 + kappa * x + kappa * curve * x * x)
-    return f_of
 
 
 def pump_rows(icp):
@@ -89,10 +77,15 @@ def write(folder, name, header, rows):
             handle.write(",".join(str(x) for x in row) + "\n")
 
 
-def provisional_corner(folder, corner, f_of=None):
-    f0, f63, kappa, curve, icp, r, c1, c2, fb6, fb12, ref, reset, vdd, temp = PROVISIONAL[corner]
+def slipping(code, v):
+    x = v - 0.9
+    return SLIP["f_mid"] * SLIP["step"] ** (code - SLIP["code_mid"]) * (1.0 + SLIP["kappa"] * x)
+
+
+def slip(folder):
+    icp, r, c1, c2, fb6, fb12, ref, reset, vdd, temp = SLIP_TT
     os.makedirs(folder, exist_ok=True)
-    write(folder, "ring_table.csv", *ring_rows(f_of or band(f0, f63, kappa, curve)))
+    write(folder, "ring_table.csv", *ring_rows(slipping))
     write(folder, "pump_table.csv", *pump_rows(icp))
     write(folder, "pump_charge.csv", *charge_rows(icp, reset))
     write(folder, "lpf.csv", ["r_ohm", "c1_f", "c2_f"], [[r, c1, c2]])
@@ -101,20 +94,6 @@ def provisional_corner(folder, corner, f_of=None):
     write(folder, "corner.csv", ["name", "value"],
           [["vdd_v", vdd], ["temp_c", temp], ["vpark_v", f"{vdd / 2:.4f}"],
            ["vpark_lo_v", f"{vdd * 7 / 18:.4f}"], ["vpark_hi_v", f"{vdd * 11 / 18:.4f}"]])
-
-
-def provisional():
-    for corner in PROVISIONAL:
-        folder = os.path.join(CASES, f"tables_{corner}")
-        provisional_corner(folder, corner)
-        stamp(folder, f"provisional: hand-typed numbers for {corner} (make_tables.py PROVISIONAL), "
-                      "not yet characterised from the cells")
-
-    def slipping(code, v):
-        x = v - 0.9
-        return SLIP["f_mid"] * SLIP["step"] ** (code - SLIP["code_mid"]) * (1.0 + SLIP["kappa"] * x)
-    folder = os.path.join(CASES, "tables_slip")
-    provisional_corner(folder, SLIP["base"], slipping)
     stamp(folder, "a test case: tt's pump, filter and delays with a ring whose 4 % steps put "
                   "1200 MHz out of reach of both neighbouring bands (kappa 2 %/V)")
 
@@ -132,13 +111,24 @@ def characterised():
     spec.loader.exec_module(model_bench)
     env = benchenv.read("tables")
     scratch = env.path("tables")
-    model_bench.characterise(env, scratch)
+    began = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    # the logic bench reads neither the noise nor the drift tables
+    try:
+        runs, _ = model_bench.characterise(env, scratch, noise=False, drift=False)
+    except model_bench.BenchError as err:
+        benchenv.fail("tables", str(err))
+    with open(env.netlist, "rb") as handle:
+        netlist = hashlib.sha256(handle.read()).hexdigest()[:12]
     folder = os.path.join(CASES, f"tables_{env.corner}")
     os.makedirs(folder, exist_ok=True)
     for name in TABLES:
         shutil.copy(os.path.join(scratch, name), folder)
-    stamp(folder, f"characterised from the cells at {env.corner} ({env.vdd} V, {env.temp} C) "
-                  "by the benches' characterisation functions")
+    stamp(folder, f"characterised from the cells at {env.corner} ({env.vdd:g} V, {env.temp:g} C) "
+                  "by ring.measure, blockchar.pump, blockchar.lpf and blockchar.delays, in the "
+                  f"run `signoff sim tests/logic/tables.toml tables --corner {env.corner}` "
+                  f"started {began} in {env.folder} (cells netlist sha256 {netlist}...)")
+    for line in runs:
+        print(line)
     print(f"tables_written = {len(TABLES)}")
 
 
@@ -149,10 +139,10 @@ def stamp(folder, how):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["provisional"]:
-        provisional()
+    if sys.argv[1:] == ["slip"]:
+        slip(os.path.join(CASES, "tables_slip"))
     elif not sys.argv[1:]:
         characterised()
     else:
-        sys.exit("usage: make_tables.py provisional (hand-typed tables), or with no argument "
+        sys.exit("usage: make_tables.py slip (the hand-typed slipping case), or with no argument "
                  "through `signoff sim tests/logic/tables.toml tables --corner CORNER --out DIR`")

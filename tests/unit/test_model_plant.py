@@ -2,13 +2,16 @@
 # test_model_plant.py  band search rules and the logic bench's plant
 # -----------------------------------------------------------------------------
 import math
+import os
 import shutil
+import sys
 import tempfile
 import unittest
 
-from model import fit, plant, search
-
-from .test_model import ring_f, write_tables
+# test_model puts the repository root on the path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_model import ring_f, write_tables  # noqa: E402
+from model import fit, plant, search  # noqa: E402
 
 T_REF = 20e-9
 

@@ -108,3 +108,31 @@ low. The quadrature error falls by 0.4 degrees a trim step (0.8 with t6) through
 steps of mid-scale, drawn from the seed, and dec follows its sign 1 ns after each cmp_clk rise.
 `edge_errors()` pairs every reference edge since release with the nearest feedback edge within half
 a period, giving nan where none lies there.
+
+## 9. The model bench
+
+`benches/model.py` runs every characterisation at signoff's corner in one process, fits the model
+to the tables and prints the figures. The following table lists its runs and what each one
+writes.
+
+| run | function | writes |
+|---|---|---|
+| ring | `ring.measure`, 64 codes with the drift ends | ring_table.csv, ring_drift.csv, and corner.csv from its park levels |
+| noise | `noisechar.lock_point`, then `noisechar.characterise` at its band and control | noise.csv, noise_params.csv |
+| pump | `blockchar.pump` | pump_table.csv, pump_charge.csv |
+| lpf | `blockchar.lpf` | lpf.csv |
+| delays | `blockchar.delays` | delays.csv |
+
+The noise run does not wait for the ring table. `noisechar.lock_point` finds the band nearest
+1200 MHz at vdd / 2 and the control that gives 1200 MHz in it by single-code runs, and the noise
+characterisation starts there while the other runs go on beside it. The bench prints that band
+and control beside the band and control that the search chooses at ratio 24 from the full table.
+
+All ngspice runs share one pool of four processes. A free process goes first to the noise run,
+then to the pump, filter and delay runs, and last to the ring table. Until the noise run ends, one
+process is kept for it whenever none of its own runs is going, so that its chain of short runs is
+not held up behind long ones, and no process stands idle while the chain waits on its own runs.
+Each run's folder, deck and times are logged in `ngspice_runs.csv`. The bench prints which runs
+each figure comes from, and it exits with the cause and prints no figure when a run fails, a
+table is missing or garbled, the fit fails, or the band search raises cal_fail at any ratio (the
+rows span every ratio, so a ratio that cannot be calibrated leaves them without a figure).
