@@ -32,6 +32,10 @@ module lq_band_search (
   localparam logic [20:0] GAIN_DEN  = 21'd25;
   localparam logic [20:0] TRIM_BASE = 21'd8;    // Icp = 100 uA x (8 + itrim) / 16
 
+  // An end band keeps the target within 13/20 of its span from vpark to pk_lo or pk_hi
+  localparam logic signed [17:0] REACH_NUM = 18'sd13;
+  localparam logic signed [17:0] REACH_DEN = 18'sd20;
+
   localparam logic [5:0]  TOP       = 6'd63;
   localparam logic [5:0]  START     = 6'd32;
 
@@ -74,6 +78,7 @@ module lq_band_search (
   logic [11:0]        count_c1;
   logic [11:0]        count_nb;
   logic [11:0]        count_hi;
+  logic [11:0]        count_lo;
   logic               have_c;
   logic               have_c1;
   logic [12:0]        below;
@@ -84,6 +89,11 @@ module lq_band_search (
   logic [12:0]        distance_c1;
   logic [12:0]        half_low;
   logic [12:0]        half_top;
+  logic               end_low;
+  logic               end_top;
+  logic signed [12:0] excess;
+  logic signed [12:0] reach;
+  logic               out_of_reach;
   logic [20:0]        goal;
   logic [20:0]        gain_step;
   logic [20:0]        gain_sum;
@@ -111,8 +121,15 @@ module lq_band_search (
   assign half_low    = {1'b0, step_low[12:1]};
   assign half_top    = {1'b0, step_top[12:1]};
 
-  // itrim: GAIN_DEN x (8 + itrim) x count_span nearest GAIN_NUM x count_mid; a tie takes the higher
-  assign goal       = GAIN_NUM * {9'd0, count_mid};
+  // Beyond half a step at an end: 20 x the excess at vpark against 13 x the span to pk_lo or pk_hi
+  assign excess       = end_low ? $signed({1'b0, count_mid}) - $signed({1'b0, target})
+                                : $signed({1'b0, target}) - $signed({1'b0, count_mid});
+  assign reach        = end_low ? $signed({1'b0, count_mid}) - $signed({1'b0, count_lo})
+                                : $signed({1'b0, count_hi}) - $signed({1'b0, count_mid});
+  assign out_of_reach = (end_low || end_top) && REACH_DEN * excess > REACH_NUM * reach;
+
+  // itrim: GAIN_DEN x (8 + itrim) x count_span nearest GAIN_NUM x target (kappa at the lock frequency)
+  assign goal       = GAIN_NUM * {9'd0, target};
   assign gain_step  = GAIN_DEN * {9'd0, count_span};
   assign gain_error = (gain_sum > goal) ? gain_sum - goal : goal - gain_sum;
 
@@ -139,6 +156,9 @@ module lq_band_search (
       count_c1   <= '0;
       count_nb   <= '0;
       count_hi   <= '0;
+      count_lo   <= '0;
+      end_low    <= 1'b0;
+      end_top    <= 1'b0;
       have_c     <= 1'b0;
       have_c1    <= 1'b0;
       count_mid  <= '0;
@@ -158,6 +178,8 @@ module lq_band_search (
         code      <= START;
         have_c    <= 1'b0;
         have_c1   <= 1'b0;
+        end_low   <= 1'b0;
+        end_top   <= 1'b0;
         pk_lo     <= 1'b0;
         pk_hi     <= 1'b0;
         done      <= 1'b0;
@@ -247,6 +269,7 @@ module lq_band_search (
                 end
 
                 LOW: begin
+                  count_lo   <= count;
                   count_span <= count_hi - count;
                   pk_lo      <= 1'b0;
                   state      <= RETURN;
@@ -282,25 +305,22 @@ module lq_band_search (
             end else
               state <= CHOOSE;
 
-          // Nearest of c and c+1; beyond the bank by half a step fails
-          CHOOSE:
-            if ((sar_code == TOP && !below[12] && distance_c > half_top)
-             || (sar_code == '0 && below[12] && distance_c > half_low)) begin
-              state <= FINISH;
-              fail  <= 1'b1;
+          // Nearest of c and c+1; beyond an end by half a step, the reach decides after the counts
+          CHOOSE: begin
+            state   <= SETTLE;
+            step    <= HIGH;
+            pk_hi   <= 1'b1;
+            timer   <= T_MOVE;
+            end_low <= sar_code == '0 && below[12] && distance_c > half_low;
+            end_top <= sar_code == TOP && !below[12] && distance_c > half_top;
+            if (sar_code != TOP && distance_c1 < distance_c) begin
+              code      <= sar_code + 6'd1;
+              count_mid <= count_c1;
             end else begin
-              state <= SETTLE;
-              step  <= HIGH;
-              pk_hi <= 1'b1;
-              timer <= T_MOVE;
-              if (sar_code != TOP && distance_c1 < distance_c) begin
-                code      <= sar_code + 6'd1;
-                count_mid <= count_c1;
-              end else begin
-                code      <= sar_code;
-                count_mid <= count_c;
-              end
+              code      <= sar_code;
+              count_mid <= count_c;
             end
+          end
 
           // Back to the search level, then itrim
           RETURN:
@@ -321,6 +341,10 @@ module lq_band_search (
               fail    <= 1'b1;
               no_gain <= 1'b1;
               itrim   <= TRIM_BASE[3:0];
+            end else if (out_of_reach) begin
+              state <= FINISH;
+              fail  <= 1'b1;
+              itrim <= TRIM_BASE[3:0];
             end else begin
               if (gain_error <= best_error) begin
                 best_error <= gain_error;

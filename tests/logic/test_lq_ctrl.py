@@ -45,7 +45,7 @@ def check_search(check, sim, ndiv):
         expected = search.nearest(c, count_c, count_c1, goal)
         check(code == expected, f"nearest code: logic {code}, rule on its counts {expected} "
                                 f"(c {c}, counts {count_c}, {count_c1}, target {goal})")
-    expected_trim = search.itrim_from_counts(count_mid, count_lo, count_hi)
+    expected_trim = search.itrim_from_counts(goal, count_lo, count_hi)
     check(sim.pins["itrim"] == expected_trim,
           f"itrim: logic {sim.pins['itrim']}, rule on its counts {expected_trim} "
           f"(counts {count_mid}, {count_lo}, {count_hi})")
@@ -147,6 +147,95 @@ async def cal_fail_above_bank(dut):
 @case
 async def cal_fail_below_bank(dut):
     await beyond_bank(dut, 1.6, 6)
+
+
+# -----------------------------------------------------------------------------
+# A target beyond an end band by more than half a step, at the reach rule's boundary
+# -----------------------------------------------------------------------------
+async def end_of_bank(dut, corner, scale, ndiv, end, kept):
+    """Ring scaled so that the target lies beyond code 0 or 63 by more than half a step: the
+    excess is the most that the reach rule keeps (kept), or one count more."""
+    check = Checks(dut)
+    sim = Cosim(dut, tables(corner), faults={"ring_scale": scale})
+    await sim.start()
+    if ndiv != 12:
+        await configure(sim, ndiv)
+    if kept:
+        await sim.run(T_LOCK_CAP, until=after_locked)
+    else:
+        await sim.run(20e-6, until=lambda s: s.value("state") == FAIL)
+        await sim.run(sim.now * PS + 1e-6)
+
+    # The logic's counts against the rules
+    goal = search.target(2 * ndiv)
+    c = sim.internal("search.sar_code")
+    count_c = sim.internal("search.count_c")
+    count_nb = sim.internal("search.count_c1" if end == 0 else "search.count_nb")
+    count_park = sim.internal("search.count_mid")
+    count_hi = sim.internal("search.count_hi")
+    count_lo = count_hi - sim.internal("search.count_span")
+    further = -1 if end == 0 else 1         # the goal one count further beyond the end
+
+    def reach(shift):
+        return search.within_reach(end, count_park, count_lo, count_hi, goal + shift)
+
+    check(c == end and sim.pins["code"] == end, f"search ended at code {c}, band {sim.pins['code']}, "
+                                                f"not {end}")
+    check(search.beyond_range(end, count_c, count_nb, goal),
+          f"counts {count_c}, {count_nb} against {goal}: within half a step, no case")
+    if kept:
+        check(reach(0) and not reach(further), f"counts {count_park}, {count_lo}, {count_hi} against "
+                                              f"{goal}: not the last count that the rule keeps")
+    else:
+        check(not reach(0) and reach(-further), f"counts {count_park}, {count_lo}, {count_hi} against "
+                                               f"{goal}: not one count past the rule's keep")
+    check(any(v for _, v in sim.outputs["pk_hi"]) and any(v for _, v in sim.outputs["pk_lo"]),
+          "the band was not counted at pk_hi and pk_lo")
+    fit = sim.fit
+    choice = search.choose(fit, 2 * ndiv, lambda band, level: scale * fit.ring.f(band, level))
+    check(choice.code == end and choice.cal_fail != kept,
+          f"the model's search on the scaled ring: code {choice.code}, cal_fail {choice.cal_fail}")
+
+    # Kept: lock as usual; one count more: cal_fail with the loop parked
+    if kept:
+        check_locked(check, sim, ndiv)
+        check(sim.value("tries") == 0, "a try failed")
+        expected_trim = search.itrim_from_counts(goal, count_lo, count_hi)
+        check(sim.pins["itrim"] == expected_trim,
+              f"itrim: logic {sim.pins['itrim']}, rule on its counts {expected_trim}")
+        check_trim(check, sim)
+    else:
+        check(sim.value("cal_fail") == 1, "no cal_fail")
+        check(sim.value("state") == FAIL, f"sequencer in state {sim.value('state')}, not FAIL")
+        check(sim.value("no_edges") == 0 and sim.value("lock_fail") == 0 and sim.value("no_gain") == 0,
+              "failed for another cause")
+        check(not sim.outputs["rstb"], "the loop was released")
+        check(sim.first("lock", 1) is None, "lock flag raised")
+    dut._log.info("ring x %.5f, N = %d: code %d, counts park %d lo %d hi %d against %d, %s at %s us, "
+                  "vctl %.3f V", scale, ndiv, sim.pins["code"], count_park, count_lo, count_hi, goal,
+                  "lock" if kept else "cal_fail",
+                  microseconds(sim.first("lock" if kept else "cal_fail", 1)), sim.plant.vctl)
+    check.close()
+
+
+@case
+async def end_of_bank_kept_low(dut):
+    await end_of_bank(dut, "tt", 1.42577, 6, 0, True)
+
+
+@case
+async def end_of_bank_cal_fail_low(dut):
+    await end_of_bank(dut, "tt", 1.42937, 6, 0, False)
+
+
+@case
+async def end_of_bank_kept_high(dut):
+    await end_of_bank(dut, "ss", 0.92807, 12, 63, True)
+
+
+@case
+async def end_of_bank_cal_fail_high(dut):
+    await end_of_bank(dut, "ss", 0.92677, 12, 63, False)
 
 
 @case

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_model.py  loop model: fit, filter, loop, jitter, comparison
+# test_model.py  loop model: fit, filter, loop, jitter, search, comparison
 # -----------------------------------------------------------------------------
 import math
 import os
@@ -283,6 +283,80 @@ class SourcesAdd(Tables):
         self.assertAlmostEqual(parts["cp"] / cp, 1.0, delta=0.01)
         ref = math.sqrt(trapezoid(1e-14 * h2, f)) / (2 * math.pi * linear.FREF)
         self.assertAlmostEqual(parts["ref_div"] / ref, 1.0, delta=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Band search at the ends of the bank
+# -----------------------------------------------------------------------------
+def counted_ring(base, span=20, step=13):
+    """A ring that counts base + step x code at 0.9 V and span counts less (more) at 0.7 V (1.1 V)."""
+    def f(code, v):
+        return (base + step * code + span * (v - 0.9) / 0.2 + 0.5) * search.FREF / search.WINDOW
+    return f
+
+
+class EndOfBank(Tables):
+    def test_reach_at_code_0(self):
+        self.assertTrue(search.within_reach(0, 394, 375, 414, 384))      # ff, ratio 12: 200 <= 247
+        self.assertTrue(search.within_reach(0, 397, 377, 417, 384))      # 260 <= 260
+        self.assertFalse(search.within_reach(0, 397, 377, 417, 383))     # 280 > 260
+        self.assertFalse(search.within_reach(0, 398, 378, 418, 384))
+        self.assertTrue(search.within_reach(0, 396, 376, 417, 383))      # 260 <= 260
+        self.assertFalse(search.within_reach(0, 397, 395, 460, 384))     # pk_lo's span, not pk_hi's
+
+    def test_reach_at_code_63(self):
+        self.assertTrue(search.within_reach(63, 755, 735, 775, 768))     # 260 <= 260
+        self.assertFalse(search.within_reach(63, 755, 735, 775, 769))    # 280 > 260
+        self.assertFalse(search.within_reach(63, 754, 734, 774, 768))
+        self.assertTrue(search.within_reach(63, 755, 735, 777, 769))     # 280 <= 286
+        self.assertFalse(search.within_reach(63, 755, 700, 760, 768))    # pk_hi's span, not pk_lo's
+        self.assertTrue(search.within_reach(30, 100, 200, 50, 768))      # inside the bank
+
+    def test_kept_at_code_0(self):
+        choice = search.choose(self.fit, 12, counted_ring(397))
+        self.assertEqual((choice.code, choice.count_park, choice.count_lo, choice.count_hi),
+                         (0, 397, 377, 417))
+        self.assertTrue(search.beyond_range(0, 397, 410, 384))           # the half-band rule fails it
+        self.assertFalse(choice.cal_fail)
+
+    def test_fails_one_count_past_code_0(self):
+        choice = search.choose(self.fit, 12, counted_ring(398))
+        self.assertEqual((choice.code, choice.count_park), (0, 398))
+        self.assertTrue(choice.cal_fail)
+
+    def test_kept_at_code_63(self):
+        choice = search.choose(self.fit, 24, counted_ring(755 - 13 * 63))
+        self.assertEqual((choice.code, choice.count_park, choice.count_hi), (63, 755, 775))
+        self.assertFalse(choice.cal_fail)
+
+    def test_fails_one_count_past_code_63(self):
+        choice = search.choose(self.fit, 24, counted_ring(754 - 13 * 63))
+        self.assertEqual((choice.code, choice.count_park), (63, 754))
+        self.assertTrue(choice.cal_fail)
+
+    def test_half_band_still_kept(self):
+        # 6 counts beyond code 0 and 6 short of code 63, each within half of a 13-count step,
+        # on a band too flat for the reach rule (20 x 6 > 13 x 5)
+        self.assertFalse(search.within_reach(0, 390, 385, 395, 384))
+        low = search.choose(self.fit, 12, counted_ring(390, span=5))
+        high = search.choose(self.fit, 24, counted_ring(762 - 13 * 63, span=5))
+        self.assertEqual((low.code, low.count_park, high.code, high.count_park), (0, 390, 63, 762))
+        self.assertFalse(low.cal_fail)
+        self.assertFalse(high.cal_fail)
+        past = search.choose(self.fit, 12, counted_ring(391, span=5))     # 7 > 6.5
+        self.assertTrue(past.cal_fail)
+
+    def test_band_without_gain_fails(self):
+        choice = search.choose(self.fit, 12, counted_ring(390, span=0))
+        self.assertTrue(choice.cal_fail)
+        self.assertFalse(choice.gain_held)
+
+    def test_itrim_from_the_target(self):
+        # 32 x 384 / (25 x 40) = 12.29 gives 4; the count at vpark (397) would give 12.70, so 5
+        choice = search.choose(self.fit, 12, counted_ring(397))
+        self.assertEqual(choice.itrim, 4)
+        self.assertEqual(search.itrim_from_counts(397, 377, 417), 5)
+        self.assertTrue(choice.gain_held)
 
 
 # -----------------------------------------------------------------------------

@@ -110,6 +110,14 @@ class Slots(unittest.TestCase):
         subprocess.run = self.saved
         shutil.rmtree(self.folder)
 
+    def wait_for(self, ready, polls=3000):
+        """Poll a condition a bounded number of times; never wait without end."""
+        for _ in range(polls):
+            if ready():
+                return
+            time.sleep(0.01)
+        self.fail("the threads never reached the expected state")
+
     def fake_run(self, args, cwd=None, hold=None):
         with self.lock:
             self.running += 1
@@ -145,10 +153,10 @@ class Slots(unittest.TestCase):
             busy = threading.Thread(target=lambda: subprocess.run(["ngspice", "-b", "a.sp"],
                                                                   hold=hold))
             busy.start()
-            time.sleep(0.05)
-            began = time.time()
+            self.wait_for(lambda: self.running == 1)
             self.assertEqual(subprocess.run(["python3", "x.py"]), ["python3", "x.py"])
-            self.assertLess(time.time() - began, 1.0)
+            # returned while ngspice still holds the only slot
+            self.assertTrue(busy.is_alive())
             hold.set()
             busy.join()
 
@@ -166,13 +174,14 @@ class Slots(unittest.TestCase):
         with bench.NgspiceSlots(1, os.path.join(self.folder, "runs.csv"), order_of_groups) as slots:
             busy = threading.Thread(target=lambda: subprocess.run(["ngspice", "a.sp"], hold=hold))
             busy.start()
+            # the slot must be held before the others queue, or one of them takes it
+            self.wait_for(lambda: slots.busy == 1)
             waiting = [threading.Thread(target=lambda c=c: subprocess.run(["ngspice", "b.sp"],
                                                                           cwd=c))
                        for c in ("ring", "pump", noise)]
-            for thread in waiting:
+            for k, thread in enumerate(waiting, 1):
                 thread.start()
-                while len(slots.waiting) < waiting.index(thread) + 1:
-                    time.sleep(0.01)
+                self.wait_for(lambda k=k: len(slots.waiting) >= k)
             hold.set()
             for thread in [busy] + waiting:
                 thread.join()
@@ -207,8 +216,7 @@ class Slots(unittest.TestCase):
             noise = threading.Thread(target=lambda: subprocess.run(["ngspice", "k.sp"],
                                                                    cwd="noise", hold=hold))
             noise.start()
-            while slots.first_busy == 0:
-                time.sleep(0.01)
+            self.wait_for(lambda: slots.first_busy == 1)
             threads = [threading.Thread(target=lambda: subprocess.run(["ngspice", "r.sp"],
                                                                       cwd="ring"))
                        for _ in range(4)]

@@ -41,7 +41,7 @@ class Rules(unittest.TestCase):
         self.assertFalse(search.beyond_range(30, 100, 120, 768))
 
     def test_itrim_arithmetic(self):
-        # 8 + itrim = 1.28 n_park / (n_hi - n_lo)
+        # 8 + itrim = 1.28 goal / (n_hi - n_lo)
         self.assertEqual(search.itrim_from_counts(768, 737, 799), 8)      # 15.85
         self.assertEqual(search.itrim_from_counts(768, 753, 784), 15)     # 31.7, clamped
         self.assertEqual(search.itrim_from_counts(768, 706, 830), 0)      # 7.9

@@ -92,11 +92,24 @@ starts as far from its own lock control as the transistor run started from its o
 
 `search.py` holds the rules that the logic builds. A window is 32 reference cycles and counts ring
 rising edges to one ring cycle. Successive approximation on b[5:0] keeps a trial bit while the
-band's count at vpark does not exceed 32 R, the nearer of codes c and c + 1 ends the search (a tie
-keeps c), and `cal_fail` is raised when the goal lies more than half a band beyond code 0 or 63.
-The chosen band is then counted at pk_lo and pk_hi, and itrim is the integer nearest to
-32 n_park / (25 (n_hi - n_lo)) - 8, clamped to 0 to 15, which holds Icp kappa at 0.20 /V over a
-0.4 V span within 3 % while the clamp is not reached.
+band's count at vpark does not exceed the goal 32 R, and the nearer of codes c and c + 1 ends the
+search (a tie keeps c). The chosen band is then counted at pk_lo and pk_hi.
+
+A goal within half a band beyond code 0 or 63 keeps the end band. When the search ends at code 0
+with the goal more than half a band below the count at vpark, the band is still kept if the excess
+is at most 0.65 of the count span from pk_lo to vpark, that is 20 (n_park - goal) <= 13 (n_park -
+n_lo), and `cal_fail` is raised otherwise. Code 63 is the mirror with the span from vpark to pk_hi,
+20 (goal - n_park) <= 13 (n_hi - n_park). The fraction 0.65 comes from the design review of the
+band search's end rule. At 1.8 V, with the park levels at 0.7, 0.9 and 1.1 V, it keeps the lock
+control at or above about 0.77 V at code 0 and at or below about 1.05 V at code 63, which leaves
+the reach to 0.5 V or 1.3 V for 4 % of drift and one count at the planned kappa. A band whose count
+at pk_hi does not exceed that at pk_lo raises `cal_fail` as well.
+
+itrim is the integer nearest to 32 goal / (25 (n_hi - n_lo)) - 8, clamped to 0 to 15. The span is
+normalised by the goal, the count at the lock frequency, and not by the count at vpark, since the
+loop's gain depends on kappa at the frequency where it locks. This holds Icp kappa at 0.20 /V over
+a 0.4 V span within half an itrim step (2 to 6 % from itrim 15 to 0) while the clamp is not
+reached, also where an end band locks well away from vpark.
 
 ## 8. Plant for the logic bench
 

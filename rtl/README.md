@@ -14,7 +14,7 @@ The modules and their tasks are listed below.
 |---|---|
 | `lq_ctrl` | top level: resets, clock-domain crossings, the blocks below, the status word |
 | `lq_seq` | start-up sequencer (bias, ring, park, search, release, lock, trim), with a new search after a loss of lock and cal_fail after three failed tries |
-| `lq_band_search` | SAR on the band code b[5:0], nearest of codes c and c+1, counts at pk_lo and pk_hi, itrim |
+| `lq_band_search` | SAR on the band code b[5:0], nearest of codes c and c+1, counts at pk_lo and pk_hi, the end-of-bank rule, itrim |
 | `lq_lock_det` | lock after 128 reference cycles without `wide`, and loss of lock on `wide` or on a prescaled count off by two or more |
 | `lq_qtrim` | binary search of t[5:0] from the comparator, t6 from N, trim_fail |
 | `lq_regs` | APB registers on pclk, applied as a set through one synchronised request, and the status snapshot |
@@ -91,15 +91,30 @@ The rules are those of `model/search.py`, which the model uses for its figures.
 
 1. A trial bit stays when the count is at or below the target 64N.
 2. The final code is the nearer of c and c+1 by count, and a tie keeps c.
-3. cal_fail is raised when the target lies beyond code 63 (or below code 0) by more than half
-   the count step to code 62 (or code 1), when a window holds no prescaled edge (a dead ring),
-   or when the count at pk_hi does not exceed that at pk_lo.
-4. itrim is the code from 0 to 15 that brings 25 x (8 + itrim) x (n_hi - n_lo) nearest to
-   32 x n_park, a tie taking the higher code. This holds Icp x kappa at 16 x 0.20 /V x 0.4 V = 1.28
-   times the nominal current's, the aim of the loop's gain, within one itrim step.
+3. When the search ends at code 0 with the target below the count at the park level by more
+   than half the count step to code 1, the band is counted at pk_hi and pk_lo as any other, and
+   is then kept only if 20 (n_park - target) <= 13 (n_park - n_lo), that is, if the excess is at
+   most 0.65 of the count span from pk_lo to the park level. At code 63 with the target above the
+   count by more than half the step to code 62, the band is kept only if 20 (target - n_park) <=
+   13 (n_hi - n_park). A band that fails this raises cal_fail. A target within half a step
+   beyond an end keeps the end band without this test.
+4. cal_fail is also raised when a window holds no prescaled edge (a dead ring), or when the
+   count at pk_hi does not exceed that at pk_lo.
+5. itrim is the code from 0 to 15 that brings 25 x (8 + itrim) x (n_hi - n_lo) nearest to
+   32 x target, a tie taking the higher code. This holds Icp x kappa, with kappa taken at the
+   lock frequency, at 16 x 0.20 /V x 0.4 V = 1.28 times the nominal current's, the aim of the
+   loop's gain, within one itrim step.
+
+The fraction 0.65 in rule 3 comes from the design review of the band search's end rule. At 1.8 V,
+with the park levels at 0.7, 0.9 and 1.1 V, it keeps the lock control at or above about 0.77 V at
+code 0 and at or below about 1.05 V at code 63, which leaves the reach to 0.5 V or 1.3 V for 4 % of
+drift and one count at the planned kappa. At ff (1.89 V, -40 C) rule 3 keeps code 0 at N = 6,
+whose count at the park level exceeds the target by more than half a step, as the failure note
+`doc/failures/ring-ff-search-ratio12.md` describes.
 
 A search takes about 445 cycles (8.9 us) when the SAR's last trial leaves c+1 counted, and one
-more count (0.94 us) when it does not.
+more count (0.94 us) when it does not. A target beyond an end band also raises cal_fail only
+after the counts at pk_hi and pk_lo.
 
 ## 5. Lock and loss of lock
 
@@ -180,6 +195,8 @@ a case and the figures `failures` and `unknown_outputs`. The cases are listed be
 |---|---|
 | lock_tt_n6 .. lock_ff_n12 | lock at N = 6, 9 and 12 at each corner's tables: lock flag, feedback edges within 50 ps, the search's decisions by the model's rules on the logic's own counts, counts within one of the model's ring edges, band within one of the model's search, trim at the crossing |
 | cal_fail_above_bank, cal_fail_below_bank | a target beyond code 63 or below code 0 (ring scaled by 0.6 or 1.6): cal_fail, no release |
+| end_of_bank_kept_low, end_of_bank_cal_fail_low | tt tables at N = 6, ring scaled by 1.42577 or 1.42937: the target below code 0 by 9 or 10 counts, more than half a step; the first is the last count that rule 3 keeps (code 0, lock), the second one count past it (cal_fail after the counts at pk_hi and pk_lo, no release) |
+| end_of_bank_kept_high, end_of_bank_cal_fail_high | the same at code 63, ss tables at N = 12, ring scaled by 0.92807 or 0.92677 (12 or 13 counts short) |
 | dead_ring | no prescaled edge: cal_fail within 5 us of reset release, no hang |
 | stuck_comparator_high, _low | trim_fail, t saturated at 63 or 0, lock kept |
 | cycle_slip_relock | a removed feedback edge: loss of lock, park, re-search, lock again |
