@@ -2,13 +2,9 @@ lepus-quad duty bench
 * ----------------------------------------------------------------------
 * duty.sp  duty trim range, step, skew and power
 * ----------------------------------------------------------------------
-
-* ---- stimulus
-* Two lq_duty copies, each with an ideal 20 uA ib and an ideal ring-shaped clock (rail to
-* rail, 60 ps edges, 50 % duty): copy H at a 1200 MHz ring (t6=0), copy L at a 600 MHz ring
-* (t6=1), as the logic sets t6. Both get the same code t[5:0]; a .control loop steps it
-* through 0, 1, 15, 16, 31, 32, 33, 47, 48, 62, 63 (the binary carries and both ends) and
-* measures ck's duty (0.5 vdd crossings, cycle after 6 ns) at each code.
+* ---- two copies on an ideal 20 uA ib
+* Ring-shaped clocks, rail to rail with 60 ps edges and 50 % duty: copy H at a 1200 MHz ring
+* (t6 = 0), copy L at a 600 MHz ring (t6 = 1), as the logic sets t6. Both take the same code.
 vddh vddh 0 {vdd}
 vddl vddl 0 {vdd}
 ibh vddh ibh 20u
@@ -24,7 +20,7 @@ vt5 t5 0 {vdd}
 vt6l t6l 0 {vdd}
 xh vddh 0 osch ibh t0 t1 t2 t3 t4 t5 0 ckh ckbh lq_duty
 xl vddl 0 oscl ibl t0 t1 t2 t3 t4 t5 t6l ckl ckbl lq_duty
-* lq_div2-like clock loads: 20 fF on each of ck and ckb
+* lq_div2's clock loads
 c1 ckh 0 20f
 c2 ckbh 0 20f
 c3 ckl 0 20f
@@ -32,6 +28,11 @@ c4 ckbl 0 20f
 .tran 2p 9.5n
 .control
 set num_threads=1
+* trim levels at this corner's supply
+let vs = @vddh[dc]
+
+* ---- ck duty a code
+* the binary carries and both ends; ck's duty from 0.5 vdd crossings, the cycle after 6 ns
 let codes = vector(11)
 compose codes values 0 1 15 16 31 32 33 47 48 62 63
 let dh = vector(11)
@@ -48,22 +49,22 @@ while k < 11
     let v = (b - 2*floor(b/2))
     let b = floor(b/2)
     if bit = 0
-      alter vt0 dc = v*1.8
+      alter vt0 dc = v*vs
     end
     if bit = 1
-      alter vt1 dc = v*1.8
+      alter vt1 dc = v*vs
     end
     if bit = 2
-      alter vt2 dc = v*1.8
+      alter vt2 dc = v*vs
     end
     if bit = 3
-      alter vt3 dc = v*1.8
+      alter vt3 dc = v*vs
     end
     if bit = 4
-      alter vt4 dc = v*1.8
+      alter vt4 dc = v*vs
     end
     if bit = 5
-      alter vt5 dc = v*1.8
+      alter vt5 dc = v*vs
     end
     let bit = bit + 1
   end
@@ -78,6 +79,7 @@ while k < 11
   meas tran l_r2 when v(ckl)=$&vh rise=1 td=$&l_f
   let dh[k] = (h_f - h_r)/(h_r2 - h_r)*100
   let dl[k] = (l_f - l_r)/(l_r2 - l_r)*100
+* skew of ck against ckb, both edges, and copy H's power with ib's, at code 32
   if k = 5
     meas tran s_r when v(ckh)=$&vh rise=1 td=6n
     meas tran s_rb when v(ckbh)=$&vh fall=1 td=5.9n
@@ -91,6 +93,8 @@ while k < 11
   end
   let k = k + 1
 end
+
+* ---- reach: duty(0) - duty(32) and duty(63) - duty(32), the least of the four
 let range_lo_pct_1200 = dh[0] - dh[5]
 let range_hi_pct_1200 = dh[10] - dh[5]
 let range_lo_pct_600 = dl[0] - dl[5]
@@ -101,6 +105,8 @@ let rr[1] = abs(range_hi_pct_1200)
 let rr[2] = abs(range_lo_pct_600)
 let rr[3] = abs(range_hi_pct_600)
 let range_pct = vecmin(rr)
+
+* ---- step: the largest single-code step at either frequency
 let sh = vector(6)
 let sl = vector(6)
 compose pairs values 0 2 4 5 7 9
@@ -116,14 +122,8 @@ let step_pct_600 = vecmax(sl)
 let step_pct = (step_pct_1200 + step_pct_600 + abs(step_pct_1200 - step_pct_600))/2
 let duty32_pct_1200 = dh[5]
 let duty32_pct_600 = dl[5]
+
 * ---- figures
-*   range_lo_pct_F / range_hi_pct_F = duty(0) - duty(32) / duty(63) - duty(32), % of period
-*   range_pct = the least of |those four| (the trim's +- reach at both frequencies)
-*   step_pct  = the largest single-code step among 0-1, 15-16, 31-32, 32-33, 47-48, 62-63
-*               at either frequency, % of period
-*   duty32_pct_F = ck duty at code 32 (input duty is 50 %)
-*   skew_ps   = largest |ck crossing - ckb crossing| at code 32, 1200 MHz, both edges
-*   power_uw  = copy H's supply power (ib's 20 uA included) at code 32, 1200 MHz
 echo "range_lo_pct_1200 = $&range_lo_pct_1200"
 echo "range_hi_pct_1200 = $&range_hi_pct_1200"
 echo "range_lo_pct_600 = $&range_lo_pct_600"
