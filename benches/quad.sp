@@ -1,24 +1,35 @@
-lepus-quad quadrature bench: duty adjuster, divide-by-2 with taps, four buffers, detector, comparator
-* Signoff gives f_i_mhz (300 or 600) and duty_in_pct (45 or 55). An ideal ring-shaped clock
-* at 2*f_i_mhz (rail to rail, 60 ps edges, duty_in_pct high) drives lq_duty (ideal 20 uA ib,
-* t6 = 1 below a 900 MHz ring, as the logic sets it), lq_div2 (itap into 10 fF, like
-* lq_ndiv), four lq_obuf into 250 fF each (I, IB, Q, QB), lq_qdet on those loaded pins and
-* lq_cmp on xp/xn. One transient; the .control script stops it before each step of a
-* binary search of t[5:0] (SAR from bit 5, code 32 = mid-scale first), reads the
-* comparator's decision (clocked 1 ns earlier; the first at 99 ns, after the detector's
-* start-up, then every 45 ns after each code change), clears
-* the bit when dec = 1 (Q lags by more than 90 deg: shorten ck's high time), and resumes.
-* Figures, from 0.5 vdd crossings at the 250 fF loads:
-*   quad_raw_deg  = largest |spacing - 90 deg| of I->Q->IB->QB->I rising edges at code 32
-*                   (untrimmed), one I period at 45-55 ns
-*   duty_err_pct  = worst |duty - 50| of the four outputs at code 32 (untrimmed)
-*   quad_err_deg  = the same spacing figure after the trim, at the final code
-*   trim_code     = the final code t[5:0]
+lepus-quad quad bench
+* ----------------------------------------------------------------------
+* quad.sp  quadrature and duty at the loaded outputs, binary trim
+* ----------------------------------------------------------------------
 vdd vdd 0 {vdd}
+
+* ---- ring stage node at 2 f_i_mhz
+* Edges of a third of a period (10-90 %), as the ring's last stage node gives.
 .param tring={1/(2*f_i_mhz*1e6)}
+.param tedge={0.4*tring}
 .param thigh={tring*duty_in_pct/100}
-vosc osc 0 pulse(0 {vdd} 0.3n 60p 60p {thigh-60p} {tring})
-iib vdd ib 20u
+vn3 n3 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {thigh-tedge} {tring})
+* parameters for the .control script
+vpduty pduty 0 {duty_in_pct}
+vpring pring 0 {tring}
+vpedge pedge 0 {tedge}
+vppw   ppw   0 {thigh-tedge}
+
+* ---- the ring's output stage, copied from cells/lq_ring.spice with the same sizes
+xpo1 o1  n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xno1 o1  n3 0   0   sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xpo2 osc o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xno2 osc o1 0   0   sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* prescaler input and wiring: the ring bench's 15 fF at osc less lq_duty's input
+cosc osc 0 10f
+
+* ---- bias
+xbias vdd 0 vdd ib_cp ib_ring ib vpark 0 0 lq_bias
+vcp ib_cp 0 0.7
+vring ib_ring 0 0.7
+
+* ---- trim pins: t[5:0] from the search, t6 below a 900 MHz ring
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -27,6 +38,8 @@ vt4 t4 0 0
 vt5 t5 0 {vdd}
 vt6 t6 0 {f_i_mhz < 450 ? vdd : 0}
 vrst rstb 0 pwl(0 0 2n 0 2.05n {vdd})
+
+* ---- quadrature path
 xduty vdd 0 osc ib t0 t1 t2 t3 t4 t5 t6 ck ckb lq_duty
 xdiv vdd 0 ck ckb rstb i ib_ q qb itap lq_div2
 citap itap 0 10f
@@ -39,26 +52,60 @@ cyib yib 0 250f
 cyq yq 0 250f
 cyqb yqb 0 250f
 xqd vdd 0 yi yq yib yqb xp xn lq_qdet
-* comparator clock: rising at 99, 144, ... 324 ns (decisions for bits 5..0)
-vclk clk 0 pulse(0 {vdd} 99n 50p 50p 5n 45n)
+
+* ---- comparator, clocked at 99, 148, ... 344 ns (decisions for bits 5..0)
+vclk clk 0 pulse(0 {vdd} 99n 50p 50p 5n 49n)
 xcmp vdd 0 clk xp xn dec lq_cmp
 cdec dec 0 10f
-.tran 10p 355n
+
 .control
 set num_threads=1
+let vsup = 0
+let th = 0
+let pw = 0
+
+* ---- osc duty set to duty_in_pct: two short runs correct vn3's high time
+* Each run is a plot of its own, so what carries over lives in the const plot.
+let pass = 0
+while pass < 2
+  tran 10p 20n
+  let const.vsup = v(vdd)[0]
+  let const.th = 0.5*v(vdd)[0]
+  if pass = 0
+    let const.pw = v(ppw)[0]
+  end
+  let din = v(pduty)[0]
+  let tring = v(pring)[0]
+  let tedge = v(pedge)[0]
+  let vh = const.th
+  meas tran o_r1 when v(osc)=$&vh rise=3
+  meas tran o_f1 when v(osc)=$&vh fall=1 td=$&o_r1
+  meas tran o_r2 when v(osc)=$&vh rise=1 td=$&o_f1
+  let tper = o_r2 - o_r1
+  let const.pw = const.pw + (din/100 - (o_f1 - o_r1)/tper)*tper
+  let pwx = const.pw
+  let vsx = const.vsup
+  alter @vn3[pulse] = [ 0 $&vsx 0.3n $&tedge $&tedge $&pwx $&tring ]
+  let const.pass = const.pass + 1
+end
+setplot const
+
+* ---- binary search of t[5:0] from the comparator, mid-scale first
 let code = 32
 let bit = 5
-stop when time = 100n
-stop when time = 145n
-stop when time = 190n
-stop when time = 235n
-stop when time = 280n
-stop when time = 325n
-tran 10p 355n
+* Each decision is read 4 ns after its clock edge (at ss the comparator takes over 1 ns), and
+* the detector has 45 ns to settle at the new code before the next one.
+stop when time = 103n
+stop when time = 152n
+stop when time = 201n
+stop when time = 250n
+stop when time = 299n
+stop when time = 348n
+tran 10p 392n
 while bit >= 0
   let n = length(v(dec))
   let dv = v(dec)[n-1]
-  if dv > 0.9
+  if dv > th
     let code = code - 2^bit
   end
   let bit = bit - 1
@@ -68,41 +115,47 @@ while bit >= 0
   let b = code
   let k = 0
   while k < 6
-    let v = (b - 2*floor(b/2))*1.8
+    let lv = (b - 2*floor(b/2))*vsup
     let b = floor(b/2)
     if k = 0
-      alter vt0 dc = v
+      alter vt0 dc = lv
     end
     if k = 1
-      alter vt1 dc = v
+      alter vt1 dc = lv
     end
     if k = 2
-      alter vt2 dc = v
+      alter vt2 dc = lv
     end
     if k = 3
-      alter vt3 dc = v
+      alter vt3 dc = lv
     end
     if k = 4
-      alter vt4 dc = v
+      alter vt4 dc = lv
     end
     if k = 5
-      alter vt5 dc = v
+      alter vt5 dc = lv
     end
     let k = k + 1
   end
   resume
 end
-let vh = 0.5*v(vdd)[0]
+
+* ---- osc duty over one ring period after 45 ns
+meas tran d_r when v(osc)=$&th rise=1 td=45n
+meas tran d_f when v(osc)=$&th fall=1 td=$&d_r
+meas tran d_r2 when v(osc)=$&th rise=1 td=$&d_f
+let duty_osc_pct = (d_f - d_r)/(d_r2 - d_r)*100
+
 * ---- untrimmed (code 32): one I period from the first I rise after 45 ns
-meas tran r_i when v(yi)=$&vh rise=1 td=45n
-meas tran r_q when v(yq)=$&vh rise=1 td=$&r_i
-meas tran r_ib when v(yib)=$&vh rise=1 td=$&r_q
-meas tran r_qb when v(yqb)=$&vh rise=1 td=$&r_ib
-meas tran r_i2 when v(yi)=$&vh rise=1 td=$&r_qb
-meas tran f_i when v(yi)=$&vh fall=1 td=$&r_i
-meas tran f_q when v(yq)=$&vh fall=1 td=$&r_q
-meas tran f_ib when v(yib)=$&vh fall=1 td=$&r_ib
-meas tran f_qb when v(yqb)=$&vh fall=1 td=$&r_qb
+meas tran r_i when v(yi)=$&th rise=1 td=45n
+meas tran r_q when v(yq)=$&th rise=1 td=$&r_i
+meas tran r_ib when v(yib)=$&th rise=1 td=$&r_q
+meas tran r_qb when v(yqb)=$&th rise=1 td=$&r_ib
+meas tran r_i2 when v(yi)=$&th rise=1 td=$&r_qb
+meas tran f_i when v(yi)=$&th fall=1 td=$&r_i
+meas tran f_q when v(yq)=$&th fall=1 td=$&r_q
+meas tran f_ib when v(yib)=$&th fall=1 td=$&r_ib
+meas tran f_qb when v(yqb)=$&th fall=1 td=$&r_qb
 let tp = r_i2 - r_i
 let e = vector(4)
 let e[0] = abs((r_q - r_i)/tp*360 - 90)
@@ -116,12 +169,13 @@ let dd[1] = abs((f_q - r_q)/tp*100 - 50)
 let dd[2] = abs((f_ib - r_ib)/tp*100 - 50)
 let dd[3] = abs((f_qb - r_qb)/tp*100 - 50)
 let duty_err_pct = vecmax(dd)
-* ---- trimmed: one I period from the first I rise after 335 ns
-meas tran t_i when v(yi)=$&vh rise=1 td=335n
-meas tran t_q when v(yq)=$&vh rise=1 td=$&t_i
-meas tran t_ib when v(yib)=$&vh rise=1 td=$&t_q
-meas tran t_qb when v(yqb)=$&vh rise=1 td=$&t_ib
-meas tran t_i2 when v(yi)=$&vh rise=1 td=$&t_qb
+
+* ---- trimmed: one I period from the first I rise after 380 ns
+meas tran t_i when v(yi)=$&th rise=1 td=380n
+meas tran t_q when v(yq)=$&th rise=1 td=$&t_i
+meas tran t_ib when v(yib)=$&th rise=1 td=$&t_q
+meas tran t_qb when v(yqb)=$&th rise=1 td=$&t_ib
+meas tran t_i2 when v(yi)=$&th rise=1 td=$&t_qb
 let tp2 = t_i2 - t_i
 let g = vector(4)
 let g[0] = abs((t_q - t_i)/tp2*360 - 90)
@@ -130,6 +184,7 @@ let g[2] = abs((t_qb - t_ib)/tp2*360 - 90)
 let g[3] = abs((t_i2 - t_qb)/tp2*360 - 90)
 let quad_err_deg = vecmax(g)
 let trim_code = code
+echo "duty_osc_pct = $&duty_osc_pct"
 echo "quad_raw_deg = $&quad_raw_deg"
 echo "duty_err_pct = $&duty_err_pct"
 echo "quad_err_deg = $&quad_err_deg"

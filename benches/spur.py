@@ -1,149 +1,218 @@
-"""The `spur` bench: reference spur on I at 600 MHz from the PFD, pump and filter in lock.
-
-A command bench (cell = ["lq_bias", "lq_pfd", "lq_cp", "lq_lpf", "lq_ring"]). At the corner that signoff
-gives ($SIGNOFF_HEADER: models, temperature, vdd; $SIGNOFF_NETLIST: the cells) it writes one
-deck in $SIGNOFF_DIR and runs ngspice there:
-- lq_bias feeds lq_cp (itrim = 3) and gives vpark; lq_pfd gets ref from a 50 ohm source with
-  300 ps edges and fb from an ideal clock whose phase a behavioural integrator moves by
-  Kfb * (vctl - 0.9 V), Kfb = kappa * f_ring / 24 (the ring and the divide-by-24 as one ideal
-  oscillator), so the loop is closed and settles to the static phase offset that cancels the
-  pump's mismatch and leakage; 50 fF at vctl stands for the ring's input.
-- vctl and vc1 start at 0.9 V (.ic); the PFD is held in reset (rstb) until 0.5 ns after the
-  ref edge at 90 ns, so the first counted ref and fb edges (110 ns) coincide; the run lasts T_STOP; the ripple is read over the last
-  N_AVG reference periods: the 50 MHz component of vctl (amplitude Vm, a DFT over whole periods
-  of the uniformly resampled waveform).
-- beta = Kvco_I * Vm / fref with Kvco_I = kappa * f_ring / 2 (I is the ring divided by 2);
-  ref_spur_dbc = 20 log10(beta / 2).
-The ring gain is measured first, at this corner, on the ring with its real bias (benches share
-no results): the code nearest 1200 MHz at vctl = 0.9 V, and kappa from the chord of f between 0.7
-and 1.1 V in that band (benches/loopdeck.py, find_preset); f_ring = 1200 MHz. Both are printed.
-Prints kappa_per_v, f_ring_mhz, vm_uv, vctl_v, phase_offset_ps, ref_spur_dbc. Exits non-zero,
-printing no figure, when the simulation fails, data are missing, or the loop has not settled
-(vctl moving more than 2 mV over the averaging window).
-"""
-import argparse
+# -----------------------------------------------------------------------------
+# spur.py  reference spur on I at 600 MHz
+# -----------------------------------------------------------------------------
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loopdeck as ld  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
+import benchenv            # noqa: E402
+import loopdeck as ld      # noqa: E402
 
-FREF = 50e6
-T_STOP = 2.0e-6
-N_AVG = 10
-VC0 = 0.9
+FREF         = ld.FREF
+F_RING       = 1.2e9
+NRING        = 24          # ring cycles a reference cycle at I = 600 MHz
+LOCKS        = (0.5, 0.9, 1.3)
+START_OFF    = 0.02        # vctl and vc1 start this far from lock, towards mid-range
+T_RELEASE    = 90.5e-9     # PFD out of reset 0.5 ns after the reference edge at 90 ns
+T_STOP       = 2.0e-6
+N_AVG        = 10          # reference periods of the ripple window
+VCTL_TOL     = 3e-3        # pulled in: mean vctl this close to the lock control
+PHASE_TOL    = 10e-12      # and the feedback phase moving less than this over the window
+DRIFT_TOL    = 2e-3        # and vctl's period means moving less than this
+JOBS         = 3           # the three lock points at once
+FB_EDGE_K    = 30          # tanh(30 sin): a 0.2 ns edge; steeper ones stalled a mismatch sample
+UNLOCKED_DBC = 0.0         # a lock point that never pulls in: its carrier is off frequency
 
 
-def deck(header, netlist, vdd, kfb):
-    tper = 1.0 / FREF
-    return f"""* lepus-quad spur bench: PFD, pump and filter in lock
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-* ref: 50 ohm source, 300 ps edges, rising edges at 10 ns + k * 20 ns
-Vref refsrc 0 pulse(0 {vdd} 9.85n 0.3n 0.3n {tper / 2 - 0.3e-9:.4e} {tper:.4e})
-Rref refsrc ref 50
-* fb: ideal clock advanced by ph cycles; d(ph)/dt = Kfb * (vctl - {VC0}), integrated on 1 F
-Bph 0 ph I = {kfb:.6e} * (v(vctl) - {VC0})
-Cph ph 0 1
-Rph ph 0 1e12
-Bfb fbsrc 0 V = {vdd / 2} * (1 + tanh(30 * sin(6.283185307 * ({FREF:.6e} * (time - 10n) + v(ph)))))
+def tag(v):
+    return f"{v:.1f}".replace(".", "p")
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+def read_run(path):
+    """time, vctl and the feedback advance phn (ns) from one lock point's run."""
+    return ld.read_vectors(path, ("v(vctl)", "v(phn)"))
+
+
+def window(t, v, t_stop, n_avg=N_AVG, points=200):
+    """v resampled uniformly over the last n_avg reference periods before t_stop."""
+    if t[0] > t_stop - n_avg / FREF or t[-1] < t_stop * (1 - 1e-6):
+        raise ld.BenchError(f"the run covers {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us, not the "
+                            f"last {n_avg} periods before {t_stop * 1e6:.3f} us")
+    t0 = t_stop - n_avg / FREF
+    tu = t0 + np.arange(n_avg * points) * (1.0 / FREF / points)
+    return tu, np.interp(tu, t, v)
+
+
+def ripple(tu, vu):
+    """Amplitude of the reference-frequency component over whole periods (a one-bin DFT),
+    after the window's straight-line trend: a slow drift would leak into the bin."""
+    trend = np.polyval(np.polyfit(tu - tu[0], vu, 1), tu - tu[0])
+    return float(2.0 * abs(np.mean((vu - trend) * np.exp(-2j * np.pi * FREF * (tu - tu[0])))))
+
+
+def spur_dbc(kvco_i_hz_v, vm_v):
+    """Narrow-band FM: beta = Kvco_I Vm / fref, sideband beta / 2 against the carrier."""
+    beta = kvco_i_hz_v * vm_v / FREF
+    if not beta > 0:
+        raise ld.BenchError(f"no reference ripple found (beta = {beta:g})")
+    return 20.0 * math.log10(beta / 2.0)
+
+
+def lock_state(t, vctl, phn, v_lock, t_stop, n_avg=N_AVG):
+    """Whether the loop pulled in by the window: vctl at its lock control, settled, and the
+    feedback phase standing still. Returns (pulled_in, causes, mean vctl, phase offset s)."""
+    tu, vu = window(t, vctl, t_stop, n_avg)
+    means = vu.reshape(n_avg, -1).mean(axis=1)
+    moved = float(np.interp(t_stop, t, phn) - np.interp(tu[0], t, phn)) * 1e-9
+    causes = []
+    if abs(vu.mean() - v_lock) > VCTL_TOL:
+        causes.append(f"vctl {vu.mean():.4f} V against its lock control {v_lock:.3f} V")
+    if abs(means[-1] - means[0]) > DRIFT_TOL:
+        causes.append(f"vctl still moves {1e3 * (means[-1] - means[0]):.2f} mV over the window")
+    if abs(moved) > PHASE_TOL:
+        causes.append(f"the feedback phase moves {moved * 1e12:.1f} ps over the window")
+    cycles = -float(np.interp(t_stop, t, phn)) * 1e-9 * FREF
+    offset = (cycles - round(cycles)) / FREF
+    return not causes, causes, float(vu.mean()), offset
+
+
+def worst(spurs):
+    """The highest spur of {lock control: dBc} and its control."""
+    if not spurs:
+        raise ld.BenchError("no lock point measured")
+    v = max(spurs, key=lambda k: spurs[k])
+    return spurs[v], v
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def deck(env, code, coef, v_lock, c_ring, itrim):
+    """PFD, pump, filter and bias on transistors; the ring and its divide-by-24 as one phase
+    integrator centred so that lock needs v_lock (the band's curve scaled to 1200 MHz there),
+    and the ring's input capacitance on vctl. phn is the feedback's advance in ns."""
+    vdd = env.vdd
+    scale = F_RING / np.polyval(coef, v_lock - 0.9)
+    f_expr = ld.horner(coef * scale, "v(vctl)-0.9")
+    v_start = v_lock + (START_OFF if v_lock <= 0.9 else -START_OFF)
+    pins = {**ld.bits("b", code, 6), **ld.bits("itrim", itrim, 4)}
+    phase = f"{FREF:.6e}*(time-10n)+{FREF * 1e-9:.6e}*v(phn)"
+    return f"""* lepus-quad spur bench, lock at {v_lock:.2f} V
+.include {env.header}
+.include {env.netlist}
+Vdd vdd 0 {vdd:g}
+{ld.ref_pulse(vdd, 10e-9)}
+{chr(10).join(ld.static_pins(vdd, pins))}
+Vpark park 0 0
+Vrstb rstb 0 PWL(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 0.1e-9:.6e} {vdd:g})
+xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias
+Vrg ib_ring 0 0.7
+Vdu ib_duty 0 0.7
+xpfd vdd 0 rstb ref fb up upb dn dnb wide lq_pfd
+xcp vdd 0 up upb dn dnb ib_cp itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 lq_cp
+xlpf vctl vc1 0 lq_lpf
+Cring vctl 0 {c_ring:.4e}
+
+* ring and divide-by-24
+Bph 0 phn I=1e9*(({f_expr})/{NRING * FREF:.6e}-1)
+Cph phn 0 1
+Rph phn 0 1e12
+Bfb fbsrc 0 V={vdd / 2:g}*(1+tanh({FB_EDGE_K}*sin(6.283185307*({phase}))))
 * 50 ohm: isolates the steep behavioural source from the PFD's input (time steps at ff)
 Rfb fbsrc fb 50
-XB vdd 0 vdd ibcp ibr ibd ibm vpk 0 0 lq_bias
-Vrs rs 0 pwl(0 0 90.5n 0 90.6n {vdd})
-XP vdd 0 rs ref fb up upb dn dnb wide lq_pfd
-XC vdd 0 up upb dn dnb ibcp vdd vdd 0 0 vpk vctl vc1 lq_cp
-XF vctl vc1 0 lq_lpf
-Cring vctl 0 50f
-Vr ibr 0 0.7
-Vd ibd 0 0.7
-.ic v(vctl)={VC0} v(vc1)={VC0} v(ph)=0
+
+.ic v(vctl)={v_start:.5f} v(vc1)={v_start:.5f} v(phn)=0
+.options method=trap
+* 16 ps steps at most: 20 ps stalled at the first pump pulse, 50 ps read the ripple ten times high
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.02n {T_STOP:.4e} 0 20p
-wrdata spur_out.txt v(vctl) v(vc1) v(ph)
+tran 4p {T_STOP:.6e} 0 {ld.TMAX:g}
+wrdata spur.dat v(vctl) v(phn)
 quit 0
 .endc
 .end
 """
 
 
+def run_lock(env, folder, code, coef, v_lock, c_ring, itrim):
+    ld.run_ngspice(folder, "spur.sp", deck(env, code, coef, v_lock, c_ring, itrim))
+    t, (vctl, phn) = read_run(os.path.join(folder, "spur.dat"))
+    ld.check_stop(t[-1], T_STOP)
+    pulled, causes, v_mean, offset = lock_state(t, vctl, phn, v_lock, T_STOP)
+    scale = F_RING / np.polyval(coef, v_lock - 0.9)
+    kvco_i = scale * np.polyval(np.polyder(coef), v_lock - 0.9) / 2.0
+    tu, vu = window(t, vctl, T_STOP)
+    vm = ripple(tu, vu)
+    spur = spur_dbc(kvco_i, vm) if pulled else UNLOCKED_DBC
+    return {"pulled": pulled, "causes": causes, "vctl": v_mean, "offset_ps": offset * 1e12,
+            "vm_uv": vm * 1e6, "kvco_i_mhz_v": kvco_i / 1e6, "spur": spur}
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def ring_band(env):
+    """The band nearest 1200 MHz at 0.9 V, its f(vctl) and the itrim its kappa count sets, from
+    the ring bench at this corner: one process a code around the ring alone's guess."""
+    try:
+        import ring as ringbench
+    except ImportError as err:
+        raise ld.BenchError(f"the ring bench is missing: {err}")
+    guess = ld.coarse_code(env.path("coarse"), env.includes(), env.vdd, F_RING)
+    codes = ld.park_codes(guess)
+    folders = {c: env.path(f"ring_{c}") for c in codes}
+    figures = ld.run_parallel(JOBS, [(ringbench.measure, (env, folders[c], [c], False, 1))
+                                     for c in codes])
+    at_mid = {c: float(np.interp(0.9, *ld.band_points(folders[c], c))) for c in codes}
+    code = min(codes, key=lambda c: abs(at_mid[c] - F_RING))
+    coef = ld.band_curve(folders[code], code)
+    try:
+        levels = [figures[0][k] for k in ("vpark_lo_v", "vpark_hi_v")]
+    except (KeyError, TypeError):
+        raise ld.BenchError("the ring bench returned no park levels")
+    itrim = ld.search_itrim(F_RING, *(np.polyval(coef, v - 0.9) for v in levels))
+    return code, coef, at_mid[code], itrim
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.parse_args()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and folder and vdd):
-        sys.exit("spur: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD must be set")
-    for p in (header, netlist):
-        if not os.path.exists(p):
-            sys.exit(f"spur: {p} is missing")
-    vdd = float(vdd)
-    os.makedirs(folder, exist_ok=True)
+    env = benchenv.read("spur")
     try:
-        code, _, tab = ld.find_preset(os.path.join(folder, "ring"), [header, netlist], vdd, 1200.0)
-    except ld.BenchError as e:
-        sys.exit(f"spur: ring gain: {e}")
-    f_ring = 1.2e9
-    kappa = (tab[(code, 1.1)] - tab[(code, 0.7)]) / 0.4 / 1200.0
-    kvco_ring = kappa * f_ring          # Hz/V at the ring
-    kfb = kvco_ring / 24.0                  # Hz/V at fb (ring / 24 = 50 MHz at 1.2 GHz)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    with open(os.path.join(folder, "spur.sp"), "w") as f:
-        f.write(deck(os.path.abspath(header), os.path.abspath(netlist), vdd, kfb))
-    out = os.path.join(folder, "spur_out.txt")
-    if os.path.exists(out):
-        os.remove(out)
-    try:
-        r = subprocess.run(["ngspice", "-b", "spur.sp"], cwd=folder, capture_output=True, text=True,
-                           timeout=1800)
-    except subprocess.TimeoutExpired:
-        sys.exit("spur: ngspice timed out")
-    with open(os.path.join(folder, "spur.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    if r.returncode != 0 or not os.path.exists(out):
-        sys.exit(f"spur: ngspice failed (exit {r.returncode}); see {folder}/spur.log")
-    low = (r.stdout + r.stderr).lower()
-    if "timestep too small" in low or "simulation(s) aborted" in low:
-        sys.exit(f"spur: the transient did not finish; see {folder}/spur.log")
-    d = np.loadtxt(out, skiprows=1)
-    t, vctl, ph = d[:, 0], d[:, 1], d[:, 3]
-    if t[-1] < T_STOP * 0.999:
-        sys.exit(f"spur: the transient stopped at {t[-1]:.3e} s")
-    t0 = T_STOP - N_AVG / FREF
-    n = 200 * N_AVG
-    tu = t0 + np.arange(n) * (N_AVG / FREF) / n
-    vu = np.interp(tu, t, vctl)
-    per = vu.reshape(N_AVG, 200).mean(axis=1)
-    drift = abs(per[-1] - per[0])
-    if drift > 2e-3:
-        sys.exit(f"spur: vctl still moves {1e3 * drift:.2f} mV over the last {N_AVG} periods: not settled")
-    c = np.exp(-2j * np.pi * FREF * (tu - t0))
-    vm = 2.0 * abs(np.mean(vu * c))
-    kvco_i = kvco_ring / 2.0
-    beta = kvco_i * vm / FREF
-    if beta <= 0:
-        sys.exit("spur: no 50 MHz ripple found (beta = 0)")
-    spur = 20.0 * math.log10(beta / 2.0)
-    # fb lags ref by -ph cycles; a whole cycle slipped in the first edges is the same lock
-    cyc = -np.interp(T_STOP, t, ph)
-    offset_ps = (cyc - round(cyc)) / FREF * 1e12
+        code, coef, f_mid, itrim = ring_band(env)
+        c_ring = ld.ring_input_cap(env.path("cin"), env.includes(), env.vdd, code, LOCKS)
+        results = ld.run_parallel(JOBS, [(run_lock, (env, env.path(f"lock_{tag(v)}"), code, coef, v,
+                                                     c_ring[v], itrim)) for v in LOCKS])
+    except (ld.BenchError, RuntimeError, ValueError, OSError) as err:
+        benchenv.fail("spur", str(err))
+    spurs = {v: r["spur"] for v, r in zip(LOCKS, results)}
+    value, v_worst = worst(spurs)
+    print(f"ring gain: band {code} ({f_mid / 1e6:.1f} MHz at 0.9 V), its curve scaled to "
+          f"{F_RING / 1e6:.0f} MHz at each lock control; itrim {itrim} from its kappa count")
+    for v, r in zip(LOCKS, results):
+        print(f"lock at {v:.1f} V: PFD, pump, filter and bias on transistors, behavioural ring "
+              f"and divider, started {1e3 * START_OFF:.0f} mV off lock")
+        if not r["pulled"]:
+            print(f"lock at {v:.1f} V: the loop did not pull in ({'; '.join(r['causes'])}); its "
+                  f"spur counts as {UNLOCKED_DBC:.0f} dBc, the carrier being off frequency")
+        print(f"pulled_in_{tag(v)} = {int(r['pulled'])}")
+        print(f"kvco_i_{tag(v)}_mhz_v = {r['kvco_i_mhz_v']:.4g}")
+        print(f"ring_cin_{tag(v)}_ff = {c_ring[v] * 1e15:.3g}")
+        print(f"vctl_{tag(v)}_v = {r['vctl']:.5f}")
+        print(f"vm_{tag(v)}_uv = {r['vm_uv']:.4g}")
+        print(f"phase_offset_{tag(v)}_ps = {r['offset_ps']:.4g}")
+        print(f"ref_spur_{tag(v)}_dbc = {r['spur']:.2f}")
+    print(f"worst of the three lock controls: {v_worst:.1f} V")
     print(f"ring_code = {code}")
-    print(f"kappa_per_v = {kappa:.4g}")
-    print(f"f_ring_mhz = {f_ring / 1e6:.6g}")
-    print(f"vm_uv = {1e6 * vm:.4g}")
-    print(f"vctl_v = {np.mean(vu):.5f}")
-    print(f"phase_offset_ps = {offset_ps:.4g}")
-    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"itrim = {itrim}")
+    print(f"ref_spur_dbc = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ lepus-quad design review
 
 This document holds in one table every finding of the design reviews of lepus-quad, namely the
 first review of the plan (R1 to R15), the second review of the plan (S1 to S3), the review of the
-first-cut netlists and benches (D1 to D17) and the review of the revised plan (E1 to E3). Each row
+first-cut netlists and benches (D1 to D17), the review of the revised plan (E1 to E3) and the
+review of the band search's end-of-bank rule (B1 to B9). Each row
 gives the failing case with its numbers, its severity, the fix or the reason for none, the test or
 run that covers it, and where the finding stands.
 
@@ -367,3 +368,68 @@ The following table lists the findings in the order of the reviews.
        MIMs in series.
      - The ring rows and power on the chosen unit.
      - open: issue 'Logic, model and corners'
+   * - B1, a lock kept at code 0 near pk_lo has too little reach for drift
+     - At ff, 1.71 V, searched at 105 C, code 0 at pk_lo (0.665 V) counts the target, so the loop
+       locks at 0.665 V. A 4 % speed-up on cooling to −40 °C then needs 0.45 V at 16 to 24 %/V,
+       below the 0.5 V of ``lock_control_low``, while ``hold_margin_pct``, taken from vpark,
+       reads met.
+     - high
+     - Code 0 is kept only while the excess at vpark is at most 0.65 of the count span from pk_lo
+       to vpark, which holds the lock control at about 0.77 V or above at 1.8 V (or within the old
+       half-band rule).
+     - Unit tests of the rule at the boundary. Logic cases on an end-of-bank plant, kept and one
+       count past it. The model at ff, N = 6.
+     - Fixed. The rule is in ``lq_band_search`` and the model's search, with unit tests at the boundary and
+       the logic cases ``end_of_bank_kept_low`` and ``end_of_bank_cal_fail_low`` met (logic bench,
+       20 December 2026, 21:53 UTC). At ff, N = 6, code 0 is kept and the model locks at 0.830 V
+       (model bench, ff, 21:54 UTC).
+   * - B2, the same at code 63 near pk_hi
+     - At ss, 1.89 V, −40 °C, code 63 kept at pk_hi (1.155 V) leaves 2.3 to 3.2 % of reach up to
+       1.3 V against a 4 % slow-down, so the loop would need about 1.41 V.
+     - high
+     - The mirror of B1: code 63 is kept only while the shortfall at vpark is at most 0.65 of the
+       span from vpark to pk_hi (lock control at about 1.05 V or below).
+     - Unit tests of the rule at code 63.
+     - Fixed, with the logic cases ``end_of_bank_kept_high`` and ``end_of_bank_cal_fail_high`` met (logic
+       bench, 21:53 UTC).
+   * - B3, the end rule hides a ring-centring miss
+     - The plan's range asks f(0, park) ≤ 600 MHz less one step at ff, about 582 MHz; the ring gives
+       617 MHz, and f(0, 0.5 V) keeps about 7 % of margin to 600 MHz where 15 % was planned.
+     - medium
+     - Re-centre the bank about 6 % lower at ff, or state the range at the real vpark; the end rule
+       stays behind the hold limit of B1.
+     - The ring bench's ``f0_park_mhz`` and ``f63_park_mhz`` at every corner, and the crossing runs.
+     - Open, listed as ``r1_ff_park_margin``, ``ring_centring`` and ``ring_range_ff_hot``.
+   * - B4, κ normalised by the park count misreads the gain near pk_lo
+     - With lock below vpark the count at vpark exceeds the lock frequency's by up to about 4.5 %,
+       so itrim raises Icp by as much, and with the local slope 1.2 times the chord below the park
+       the loop gain reaches about 1.40, the plan's ceiling.
+     - medium
+     - itrim from the measured κ normalised by the target count (the lock frequency), in the logic
+       and the model alike.
+     - The model's bandwidth rows at ff.
+     - Fixed. itrim is normalised by the target count in the logic and the model; the model's bandwidth at
+       ff is 3.05 to 3.22 MHz (model bench, ff, 21:54 UTC).
+   * - B5, a lock at the reach's edge can fail and retry in the field
+     - If drift takes the control to its limit the loop slips, parks and searches again, may then
+       find code 0 out of reach, and raises ``cal_fail`` after three tries with the clocks stopped.
+     - medium
+     - B1 and B2 keep the lock point inside the reach for the plan's drift; the try counter's reset
+       on a held lock is a rule of ``lq_seq``.
+     - A drift ramp across the boundary in the model and the logic bench.
+     - Open: the ramp case is not built; the model's drift case holds lock at ss and misses at tt
+       by 21 mV from the ring's drift of 11 to 13 % (``drift_after_lock``).
+   * - B6, the rule's boundary under one-count quantisation
+     - A count equal to the target allows f(pk_lo) up to 601.56 MHz, so lock may sit about 12 mV
+       below pk_lo. No band that cannot lock is accepted.
+     - low
+     - None needed beyond B1; the logic cases sit on the boundary.
+     - Logic cases kept and one count past the boundary.
+     - Met, with the four end-of-bank logic cases on the boundary and one count past it (21:53 UTC).
+   * - B7 to B9, pull-in, lock time and spur
+     - Pull-in from vpark with up to 4.5 % of start error slips no cycle; lock time grows by about
+       0.5 µs to about 17.8 µs; the spur bench already covers lock controls of 0.5 to 1.3 V.
+     - low
+     - None needed.
+     - ``lock_time`` at every corner; ``ref_spur``.
+     - Met: ``lock_time`` 13.32 µs at ff, N = 6 (model bench, 21:54 UTC).

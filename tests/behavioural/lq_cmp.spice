@@ -1,4 +1,6 @@
-* lq_cmp, behavioural: not clocked in the loop test; dec held low.
+* ----------------------------------------------------------------------
+* lq_cmp.spice  behavioural comparator, idle in the loop
+* ----------------------------------------------------------------------
 .subckt lq_cmp vdd vss clk inp inn dec
 Rd dec vss 1meg
 .ends lq_cmp

@@ -1,6 +1,8 @@
-* lq_lpf, behavioural: ideal R, C1, C2 at the architecture's first-cut values.
+* ----------------------------------------------------------------------
+* lq_lpf.spice  behavioural loop filter, ideal R, C1, C2
+* ----------------------------------------------------------------------
 .subckt lq_lpf vctl vc1 vss
-R1 vctl vc1 32k
-C1 vc1 vss 14p
-C2 vctl vss 0.5p
+R1 vctl vc1 12k
+C1 vc1 vss 35p
+C2 vctl vss 1p
 .ends lq_lpf

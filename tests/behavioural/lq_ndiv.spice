@@ -1,11 +1,13 @@
-* lq_ndiv, behavioural: divides ck by N = 12 (the loop test's ratio), held while rstb is low;
-* the first fb rising edge comes 6 ck edges after release.
+* ----------------------------------------------------------------------
+* lq_ndiv.spice  behavioural feedback divider by 12
+* ----------------------------------------------------------------------
 .subckt lq_ndiv vdd vss ck n0 n1 n2 n3 rstb fb
 .param ndiv=12
 aadc [ck rstb] [dck drstb] adcb
 .model adcb adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 aand [dck drstb] dckg andg
 .model andg d_and(rise_delay=1p fall_delay=1p)
+* first fb rising edge 6 ck edges after release
 adiv dckg dfb divg
 .model divg d_fdiv(div_factor={ndiv} high_cycles=6 i_count=6 rise_delay=200p fall_delay=200p)
 adac [dfb] [fb] dacb

@@ -1,4 +1,6 @@
-* lq_obuf, behavioural: ideal non-inverting buffer, 40 ps edges, 30 ps delay.
+* ----------------------------------------------------------------------
+* lq_obuf.spice  behavioural output buffer
+* ----------------------------------------------------------------------
 .subckt lq_obuf vdd vss a y
 aadc [a] [da] adcb
 .model adcb adc_bridge(in_low=0.9 in_high=0.9 rise_delay=30p fall_delay=30p)

@@ -1,5 +1,8 @@
-* lq_qdet, behavioural: ideal detector at quadrature, both outputs at vdd/2.
+* ----------------------------------------------------------------------
+* lq_qdet.spice  behavioural quadrature detector at quadrature
+* ----------------------------------------------------------------------
 .subckt lq_qdet vdd vss i q ib qb xp xn
+* both outputs at vdd/2
 Exp xp vss vdd vss 0.5
 Exn xn vss vdd vss 0.5
 .ends lq_qdet

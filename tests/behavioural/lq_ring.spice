@@ -1,8 +1,10 @@
-* lq_ring, behavioural: f = f0(code) x (1 + kappa (vctl - 0.9)), f0 linear from 470 to 1570 MHz
-* over codes 0..63, kappa = 8 %/V; an ideal controlled digital oscillator, gated by en.
+* ----------------------------------------------------------------------
+* lq_ring.spice  behavioural banded ring, a controlled digital oscillator
+* ----------------------------------------------------------------------
 .subckt lq_ring vdd vss en vctl ib b0 b1 b2 b3 b4 b5 osc
-.param kappa=0.08 flo=0.47 fhi=1.57
+.param kappa=0.2 flo=0.47 fhi=1.57
 Rib ib vss 20k
+* f = f0(code) (1 + kappa (vctl - 0.9 V)), f0 from 470 to 1570 MHz linear in the code, GHz
 Bf fghz vss V='({flo} + ({fhi}-{flo})*((v(b0,vss)>0.9) + 2*(v(b1,vss)>0.9) + 4*(v(b2,vss)>0.9) + 8*(v(b3,vss)>0.9) + 16*(v(b4,vss)>0.9) + 32*(v(b5,vss)>0.9))/63) * (1 + {kappa}*(v(vctl,vss) - 0.9))'
 aosc fghz dosc vco
 .model vco d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
