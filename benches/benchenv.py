@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import os
 import sys
+import threading
 from dataclasses import dataclass
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
@@ -32,9 +33,18 @@ def fail(bench, message):
 
 
 def spiceinit(folder):
+    # Runs of one folder start side by side: rewriting the file in place let an ngspice starting
+    # at that moment read it empty (no hsa mode, other results), so it is replaced whole, once.
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as fh:
+            if fh.read() == SPICEINIT:
+                return
+    part = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(part, "w") as fh:
         fh.write(SPICEINIT)
+    os.replace(part, path)
 
 
 def read(bench):

@@ -43,10 +43,11 @@ The following table lists the findings in the order of the reviews.
        drawn bank re-based on its own extraction.
      - Ring bench at tt, ss and ff printing ``f0_park_mhz`` and ``f63_park_mhz`` beside the range
        rows. Range and step rows on the extracted ring.
-     - Ring rows met on the schematic. f(63, 0.9 V) at ss is 1301 MHz, above 1200 MHz plus one
-       step. f(0, 0.9 V) at ff is 615.7 MHz against about 583 MHz asked, so that margin is open
-       while the range row holds (``f_low_mhz`` 585.4 at ff). The extracted ring is open (layout
-       issue).
+     - Ring rows met on the schematic. f(63) at the park level is 1273 MHz at ss, above 1200 MHz
+       plus one step, and f(0) at the park level is 617 MHz at ff against about 583 MHz asked, so
+       the parked margin at ff stays open (``r1_ff_park_margin``) while ``range_low`` holds at 555.3
+       MHz (ring bench, 20 December 2026, 17:44 to 18:02 UTC). The extracted ring is open (issue
+       'Ring layout').
    * - R2, loop gain spreads 1.7 to 1 through Icp·R
      - A beta-multiplier pump current gives Icp·R ∝ 1/(µR), which is ×1.29 at ss and ×0.77 at
        ff. With κ within ±15 % the bandwidth reaches 4.8 MHz at ss and 1.99 MHz at ff.
@@ -55,9 +56,10 @@ The following table lists the findings in the order of the reviews.
        within ±15 %, and a κ count at two control voltages with itrim if the model still shows
        more.
      - Bias bench ``icp_r_v`` at each corner. Model bandwidth and margin rows at tt, ss and ff.
-     - Block part met, with ``icp_r_v`` 3.233, 3.247 and 3.262 V at tt, ss and ff (+0.4 and
-       +0.9 %). Open, as κ spreads from 4.9 %/V at ss to 10.9 %/V at ff (ring bench) and the
-       bandwidth rows wait for the model.
+     - Block part met, with ``icp_r_v`` 1.202, 1.204 and 1.214 V at tt, ss and ff (bias bench, 18:12
+       UTC). The chord κ spans 16.9 to 24.0 %/V over the corners and the band search's κ count sets
+       itrim; the model's bandwidth is 3.05 to 3.53 MHz over tt, ss and ff (model bench, CI run of
+       23:12 UTC at tt and ss, 21:54 UTC at ff), within 2 to 4.5 MHz.
    * - R3, a frequency-count lock detector calls a slipping loop locked
      - At ss, N = 12, with vctl railed and the ring 0.5 % short, fb slips once in 200 cycles, so
        most 32-cycle windows compare equal. After the search the counts differ by at most one
@@ -67,8 +69,10 @@ The following table lists the findings in the order of the reviews.
        ``wide`` low, and the model's lock time ends when every feedback edge stays within 50 ps.
      - PFD bench ``wide_threshold_ns``. A logic bench case with a slipping loop. Model
        ``lock_us`` from edge times.
-     - PFD part built, with ``wide_threshold_ns`` 0.92, 1.25 and 0.65 at tt, ss and ff. The logic
-       case and the model's lock time are open.
+     - Met. The PFD bench gives ``wide_threshold_ns`` 0.92, 1.25 and 0.65 at tt, ss and ff, the
+       logic bench's case ``slipping_loop_no_lock`` keeps lock low on a slipping loop (logic bench,
+       20 December 2026, 21:53 UTC), and the model's ``lock_us`` ends when every feedback edge stays
+       within 50 ps.
    * - R4, the duty trim's range at a fixed step, and a hang at its end
      - A 0.25 % step at 1200 MHz gives only ±3.9 % at 600 MHz (±2.8 % at ss), which leaves about
        4° at I = 300 MHz with 45 % input duty. A comparator that never flips never stops the trim.
@@ -77,10 +81,10 @@ The following table lists the findings in the order of the reviews.
        counter saturates and raises ``trim_fail``.
      - Duty bench ``range_pct`` and ``step_pct`` with t6. Quad rows at 300 and 600 MHz with 45
        and 55 % input. A logic case with a stuck comparator.
-     - At 600 and 1200 MHz rings the duty bench gives a range of 8.42, 7.32 and 8.82 % and a step
-       of 0.273, 0.247 and 0.298 % at tt, ss and ff. Open and listed, as a 900 MHz ring with
-       t6 = 0 gets ±6.5 % and an 800 MHz ring with t6 = 1 a 0.36 % step (scratch duty runs, tt).
-       The stuck-comparator case waits for the logic.
+     - Trim and hang parts met: the duty bench gives a range of 8.44 % and a step of 0.282 % at tt
+       (16:55 UTC), and the logic cases ``stuck_comparator_high`` and ``stuck_comparator_low`` end
+       in ``trim_fail`` (logic bench, 20 December 2026, 21:53 UTC). The span between 600 and 1200
+       MHz rings stays open (``r4_trim_span``).
    * - R5, the ring's bias-current noise is missing from the jitter budget
      - With κ = 8 %/V over 90 % of the ring's current comes from ib_ring, so δf/f = δI/I. A
        25 µA mirror at gm/I ≈ 10 gives 12 to 19 ps on I after the loop, against 14 ps.
@@ -88,8 +92,10 @@ The following table lists the findings in the order of the reviews.
      - Degenerate the ring's mirror and RC-filter its gate (pole ≤ 300 kHz), and carry the bias
        noise in the model through the ring's (1/f)·df/dib.
      - Bias bench ``ring_pole_khz``. Model jitter by source.
-     - Bias part built, with the gate filter's pole at 151, 120 and 200 kHz at tt, ss and ff and
-       4.6 pA/√Hz at 1 MHz at tt (bias bench). The model's jitter by source is open.
+     - Met at tt and ss. The ring's gate filter has its pole at 132, 100 and 174 kHz at tt, ss and
+       ff (bias bench, 18:12 UTC), and the model's jitter by source gives the bias 2.74, 1.32 and
+       4.46 ps of 8.36, 5.91 and 10.95 ps (model bench, CI run of 23:12 UTC at tt and ss, 21:54 UTC
+       at ff); ff's bias share is open (``bias_noise_ff``).
    * - R6, parking does not stop the pump, and C1 presets slowly
      - With NDIV in reset the PFD's up stays high and pushes 100 µA into an unbuffered vpark tap,
        which lifts the parked vctl by about 0.6 step. The first correction after release is a
@@ -100,8 +106,8 @@ The following table lists the findings in the order of the reviews.
        0.2 µs.
      - Park bench (pump, filter and PFD) ``park_settle_us``, ``first_up_ns`` and
        ``first_dn_ns``.
-     - Met, with ``park_settle_us`` 0.071, 0.107 and 0.043 µs at tt, ss and ff and a first up
-       pulse of 1.17 ns after release for a 1 ns error.
+     - Met at the locked corners, with ``park_settle_us`` 0.150 µs at tt (park bench, 18:34 UTC).
+       Missed at two crossings (0.60 µs, ``park_crossings``).
    * - R7, whole prescaled periods are too coarse for a 20 µs lock
      - Over W reference cycles whole prescaled periods resolve 16·fref/W, which is 6.25 MHz (0.4
        step) at W = 128. Six such decisions take 15 µs, and the lock budget added up to 18 µs,
@@ -111,15 +117,18 @@ The following table lists the findings in the order of the reviews.
        (1.6 MHz at W = 32). Windows of 32 cycles, and a lock budget of 3 + 6 + 2 + 4 = 15 µs.
      - Pre16 bench ``count_err`` after en = 0. The logic bench's count against the model's
        edges. Model ``lock_us`` at every corner and ratio.
-     - Prescaler part met, with ``count_err`` 0 at tt, ss and ff with the count read after
-       en = 0, and fmax 4, 3.0 and 4 GHz. The logic's count and the model's lock time are open.
+     - Met. The prescaler's ``count_err`` is 0 at tt, ss and ff with the count read after en = 0,
+       the logic bench checks the count against the plant's edges, and the model's ``lock_us`` is
+       13.32 to 13.70 µs over tt, ss and ff (model bench, CI run of 23:12 UTC at tt and ss, 21:54
+       UTC at ff).
    * - R8, loss of lock is sticky
      - After a loss of lock nothing parks or searches again, so the loop stays unlocked.
      - medium
      - Loss of lock parks and searches again, and after three failed tries raises ``cal_fail``.
      - Logic bench cases that disturb the loop after lock and see it recover, and that never
        recover and end in ``cal_fail``.
-     - Open, with the logic.
+     - Met in the logic bench: ``cycle_slip_relock`` recovers after a disturbance and
+       ``three_tries_cal_fail`` ends in ``cal_fail`` (logic bench, 20 December 2026, 21:53 UTC).
    * - R9, register writes while running glitch N
      - A write from 7 to 8 (0111 to 1000) through per-bit synchronisers can show 0000 or 1111 for
        a cycle. NDIV can then stall below 2, and a 14 % frequency move needs a new band.
@@ -127,8 +136,9 @@ The following table lists the findings in the order of the reviews.
      - One synchronised request applies a register set, and N and band change only by park,
        search and release. NDIV clamps N to 6 to 12 and loads it from an I-domain register.
      - Ndiv bench ``ratio_err_codes`` over codes 0 to 15. A logic case writing N while locked.
-     - NDIV part met, with ``ratio_err_codes`` 0 over codes 0 to 15 at 600 and 800 MHz at tt, ss
-       and ff. The logic case is open.
+     - Met. The NDIV bench gives ``ratio_err_codes`` 0 over codes 0 to 15 at 600 and 800 MHz at tt,
+       ss and ff, and the logic case ``ndiv_write_while_locked`` holds N until the next park (logic
+       bench, 20 December 2026, 21:53 UTC).
    * - R10, no prescaled clock in reset or with a dead ring
      - Synchronously reset flops in the prescaled domain stay unknown, and a count handshake never
        completes, so ``cal_fail`` never comes.
@@ -137,7 +147,9 @@ The following table lists the findings in the order of the reviews.
        in the reference domain.
      - A reset test with no prescaled edges (no unknown output). A logic case with a dead ring
        (``cal_fail``).
-     - Open, with the logic.
+     - Met. The Icarus reset test with no prescaled clock gives no unknown output (``logic_reset``),
+       and the logic case ``dead_ring`` ends in ``cal_fail`` (logic bench, 20 December 2026, 21:53
+       UTC).
    * - R11, the search ends on the code below the target
      - A plain SAR keeps the highest code at or below the target, which can sit a whole step
        (3.2 %) above the parked point. Lock then needs 0.9 V + 3.2 %/κ, which is 1.30 V at
@@ -145,7 +157,9 @@ The following table lists the findings in the order of the reviews.
      - high
      - A final decision keeps the nearer of codes c and c+1.
      - Model rows ``lock_control_low`` and ``lock_control_high`` at every corner and ratio.
-     - The loop bench's preset takes the nearer of c and c+1. The model rows are open.
+     - Met. The band search keeps the nearer of c and c+1, and the model's lock control spans 0.738
+       to 0.975 V over tt, ss and ff (model bench, CI run of 23:12 UTC at tt and ss, 21:54 UTC at
+       ff).
    * - R12, the feedback divider loads one phase
      - NDIV clocked from div2's I latch adds 15 to 40 fF to one output, which is 25 to 70 ps or 5
        to 15° on I, and the quad bench would not see it.
@@ -153,9 +167,8 @@ The following table lists the findings in the order of the reviews.
      - Every div2 output drives its buffer and one identical tap. The I tap clocks NDIV, and
        three dummies balance it.
      - Quad rows with the taps in the bench.
-     - Built, with the quad bench carrying the taps (10 fF on ``itap``). ``quad_trimmed`` met at
-       0.443, 0.913 and 0.500° at tt, ss and ff (quad bench, clean-clone run of 20 December 2026,
-       11:02 UTC).
+     - Built, with the quad bench carrying the taps. ``quad_trimmed`` is met at tt, ss and ff (quad
+       bench, CI run of 23:12 UTC).
    * - R13, the sign-off run did not fit CI's time
      - The ring sweep repeated in the ring, model and loop benches and the faults, 52 quad runs of
        linear trims over 150 ns, and an hour-long loop settle need 15 to 40 CPU-hours against 16.
@@ -164,24 +177,27 @@ The following table lists the findings in the order of the reviews.
        trim, faults on short benches, and the specification's two-run loop if the transistor
        settle passes 30 minutes a corner.
      - CI's wall time and each bench's time in the results of the README.
-     - Each bench's time is recorded, the loop at about 27 minutes a corner with three side by
-       side. CI's whole wall time is not measured yet and is estimated at about 50 minutes.
+     - Open. The benches take ring 4.7 to 6.8, spur 5.6 at tt, model 7.7 to 9.9 and loop 14.0 to
+       15.5 minutes a corner, and CI's whole run needs about 80 minutes on 8 cores by estimate (the
+       clean-clone run of 23:12 UTC, stopped after 43 minutes with the ring, the model and 32 of 52
+       quad runs done), over its aim of 30 minutes (``bench_time``).
    * - R14, a half-period delay misstates a charge-pump loop's margin
      - The e^(−sT/2) rule gives 49 to 52° at ss, where the impulse-invariant sampled loop gives
        63 to 66° for the same gain, so ``phase_margin`` (55°) would read missed.
      - high
      - The model computes bandwidth and margin from the impulse-invariant loop gain and says so.
      - A model test against the continuous loop at a low bandwidth, where both must agree.
-     - Open, with the model.
+     - Met. The model computes bandwidth and margin from the impulse-invariant loop gain, and its
+       unit test ``test_margins_agree_with_closed_form`` checks them against the continuous loop at
+       a low bandwidth.
    * - R15, unmatched PFD inputs leave a static offset
      - Buffering only the 300 ps reference leaves 70 to 110 ps between the PFD's pins at lock,
        over the 50 ps of ``loop_lock`` if measured there.
      - high
      - Identical input stages on ref and fb, and the loop bench measures at the PFD's flops.
      - PFD bench ``in_offset_ps``. ``loop_lock`` at every corner, taken at ``refs`` and ``fbs``.
-     - Met, with ``in_offset_ps`` 41.5, 60.3 and 23.9 ps at the pins (from the edge rates) and
-       ``loop_lock`` measured at the flops. At ss the loop misses 50 ps from its preset, not from
-       an input offset (pending).
+     - Met, with ``in_offset_ps`` 41.5, 60.3 and 23.9 ps at the pins and ``loop_lock`` measured at
+       the flops: 3.62, 5.96 and 0.86 ps at tt, ss and ff (loop bench, 22:14 to 23:03 UTC).
    * - S1, drift after lock leaves the band's control range
      - Scratch ring runs at a fixed ib, code 32, on the tt models move the ring +4.5 % for +5 %
        vdd, and −7.7 % and +7.3 % at −40 and 105 °C, against ±3.2 % of control range at κ
@@ -191,7 +207,11 @@ The following table lists the findings in the order of the reviews.
        temperature coefficients set against the ring's own (revised plan, with D9 and E1).
      - A model case that searches at one end of the supply and temperature range and holds lock
        at the other.
-     - Open, listed as ``drift_after_lock``.
+     - Open, listed as ``drift_after_lock``. The ring drifts 11.2, 11.8 and 13.3 % at a fixed code
+       and control at tt, ss and ff against about 4 % (ring bench, 17:44 to 18:02 UTC; three
+       attempts recorded), and the model's drift case gives a loss of lock at tt by 21 mV of
+       control, a hold at ss with 0.108 V to spare, and no band at ratio 12 at two ends of the range
+       at ff.
    * - S2, a loss-of-lock rule of one count drops a good lock
      - A window of 32 reference cycles at N = 12 holds exactly 48 prescaled edges, so with a
        prescaled edge on the sampling edge jitter alone moves the count by one. A ratio wrong by
@@ -199,14 +219,16 @@ The following table lists the findings in the order of the reviews.
      - medium
      - Loss of lock by count only at two or more counts, kept in the rules for ``lq_lock_det``.
      - A logic bench case with a prescaled edge on the sampling edge.
-     - Not built yet (``lq_lock_det`` pending).
+     - Met in the logic bench: ``prescaled_edge_on_sampling_edge`` holds lock (logic bench, 20
+       December 2026, 21:53 UTC).
    * - S3, one park voltage cannot measure κ for the bandwidth fallback
      - With the control parked at 0.9 V alone the band search has no second point, so the itrim
        fallback of R2 has no κ to act on.
      - medium
      - ``pk_lo`` and ``pk_hi`` on lq_bias select 7/18, 9/18 or 11/18 of vdd for vpark.
      - Bias bench ``vpark_lo_v``, ``vpark_v`` and ``vpark_hi_v``.
-     - Fixed, with 0.701, 0.901 and 1.101 V at tt.
+     - Fixed, with ``vpark_lo_v``, ``vpark_v`` and ``vpark_hi_v`` 0.705, 0.899 and 1.096 V at tt
+       (bias bench, 18:12 UTC).
    * - D1, no device has junction areas
      - The kit's wrapper passes ad = as = pd = ps = 0. The first-cut ring at ss, code 63, vctl
        1.3 V gives 1323 MHz as written and 1144 to 1148 MHz with junctions, so ``range_high`` and
@@ -215,7 +237,9 @@ The following table lists the findings in the order of the reviews.
      - ad, as, pd and ps on every MOSFET of every cell as xschem writes them (nf-aware), and the
        ring re-centred with margin for extraction.
      - The ring rows at every corner on cells that carry them.
-     - open: issue 'Logic, model and corners'
+     - Fixed. Every MOSFET of every cell carries ad, as, pd and ps, and the re-planned ring meets
+       its rows with them: ``f_high_mhz`` 1775, 1343 and 2343 and ``overlap_steps`` 1.98, 1.14 and
+       3.05 at tt, ss and ff (ring bench, 17:44 to 18:02 UTC).
    * - D2, the bank's unit MIM is smaller than the generator draws
      - The unit is 1.06 µm square (2.9 fF), and the kit's Magic generator raises a cap_mim_m3_1
        below 2 µm to 2 µm, so the drawn bank is 3.2 times the schematic or fails LVS.
@@ -223,7 +247,8 @@ The following table lists the findings in the order of the reviews.
      - The bank planned on a unit the generator draws (a 2 µm MIM, two in series, or a kit vpp
        cell), with the ring's current scaled to it.
      - The ring rows on that unit, drawn unchanged in the layout issue.
-     - open: issue 'Logic, model and corners'
+     - Fixed on the schematic. The bank's unit is a 2 µm cap_mim_m3_1 (about 9 fF) with the ring's
+       current scaled to it; the drawn bank is open (issue 'Ring layout').
    * - D3, the ring's bias noise exceeds its jitter line about three times
      - ib_ring's 4.6 pA/√Hz at 1 MHz through (I/f)·df/dI ≈ 0.45 gives about 62 Hz/√Hz at 1.2 GHz,
        about 8 ps integrated at nominal loop gain and 10 ps at ss's, against 3 ps. The ring's own
@@ -232,7 +257,11 @@ The following table lists the findings in the order of the reviews.
      - ib_ring degenerated by at least 0.4 V and the ring's mirror gate filtered, with the
        control legs summed after the filter.
      - Ring bench (1/f)·df/dib and the mirror's noise. The model's jitter by source.
-     - open: issue 'Logic, model and corners'
+     - Met at tt and ss, open at ff (listed as ``bias_noise_ff``). ib_ring is degenerated and its
+       gate filtered (pole 132, 100 and 174 kHz), the ring bench prints (1/f)·df/dib of 1.83, 1.10
+       and 2.79 %/% at tt, ss and ff, and the model gives the bias 2.74, 1.32 and 4.46 ps of the
+       jitter at tt, ss and ff against 3 ps (model bench, CI run of 23:12 UTC at tt and ss, 21:54
+       UTC at ff).
    * - D4, div2's reset loses to its widened stacks in park
      - The reset devices were sized for stacks of W = 1.5 and 3, and the pfets are now W = 6. In
        each ck-high phase the master fights its reset, so I, IB and the I tap sit near mid-rail
@@ -241,20 +270,24 @@ The following table lists the findings in the order of the reviews.
      - The reset sized for the stack, or ck stopped in lq_duty during reset.
      - Div2 bench holding every output at a rail with the ring's clock running and rstb low, at
        ss and ff.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The div2 bench holds every output within 0.41, 0.42 and 0.47 mV of a rail with the
+       clock running and rstb low at tt and at the slow and fast crossings (div2 bench, 16:57 to
+       17:09 UTC).
    * - D5, the bias's V/R amplifier is compensated on the wrong node
      - Unity gain near 190 MHz against a pole at vx near 100 MHz gives about 27° of margin, and
        less after layout.
      - medium
      - Miller compensation from vg to vx, or a larger capacitor on vg.
      - A loop-gain run of the bias amplifier at ss and ff.
-     - open: issue 'Logic, model and corners'
+     - Fixed, with the amplifier's loop margin 68.7, 71.8 and 65.1° at tt, ss and ff (bias bench,
+       18:12 UTC).
    * - D6, MIMs wider than the generator's 30 µm
      - C1 is 83.5 µm and the bias filter's MIM 44.5 µm square.
      - low
      - Arrays of units 2 to 30 µm a side, so that the perimeter term is modelled.
      - The filter bench on the arrays.
-     - open: issue 'Logic, model and corners'
+     - Fixed. C1, C2 and the bias filter's MIMs are arrays of units within 2 to 30 µm a side, and
+       the filter bench reads 35.2 pF and 1.08 pF at tt on them (lpf bench, 16:49 UTC).
    * - D7, the spur bench passes with a dead pump
      - The behavioural oscillator starts at the control and phase of lock, so a loop that never
        pumps stays locked with no ripple and reads −272 dBc.
@@ -262,7 +295,11 @@ The following table lists the findings in the order of the reviews.
      - Start off lock (a phase or control offset), require the loop to pull in, and run at lock
        controls of 0.5, 0.9 and 1.3 V.
      - The spur rows, and a dead pump that must fail the bench.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The spur bench starts 20 mV off lock at lock controls of 0.5, 0.9 and 1.3 V and needs
+       the loop to pull in: −87.18, −78.72 and −87.42 dBc at tt, ss and ff (spur bench, tt 20:29
+       UTC, ss 18:48 UTC, ff 18:29 UTC). The planted fault ``cp_park_switch_phase`` (park switches
+       on the wrong phase, a dead pump) must fail ``ref_spur``; a scratch run at tt gave 0 dBc,
+       missed (18:06 UTC).
    * - D8, the ring's netlist is written by a script
      - The specification asks for hand-written SPICE, and a schematic writer hides the devices
        from review.
@@ -270,13 +307,16 @@ The following table lists the findings in the order of the reviews.
      - lq_ring.spice maintained by hand, the bank's arithmetic kept as a short comment table, and
        the generator removed.
      - Reading.
-     - open: issue 'Logic, model and corners'
+     - Fixed. cells/lq_ring.spice is written by hand with the bank's arithmetic as a comment table,
+       and the generator and its JSON are gone.
    * - D9, the ring's supply gain is six times its tuning gain
      - +4.5 % for +5 % vdd is about 600 MHz/V at 1.2 GHz, against κ·f ≈ 96 MHz/V.
      - high
      - A compensated ring bias, as part of S1, and the supply gain reported in the datasheet.
      - Ring bench drift at the supply's ends.
-     - open: issue 'Logic, model and corners'
+     - Open. The supply gain is 23.8, -17.0 and 37.8 %/V at tt, ss and ff, from a compensated ring
+       bias (ring bench, 17:44 to 18:02 UTC), and the drift it leaves is listed as
+       ``drift_after_lock`` and ``hold_margin``.
    * - D10, the locked corners are not the only extremes
      - The supply and temperature range crosses each process corner, and the ring's slowest and
        fastest points depend on its bias's coefficients.
@@ -284,7 +324,10 @@ The following table lists the findings in the order of the reviews.
      - Crossing runs of every block's shortest bench, and a row of the project's own
        configuration for each case that fails there.
      - Those rows.
-     - open: issue 'Logic, model and corners'
+     - Handled. Every block's shortest bench ran at four crossings (doc/crossings.md). lq_pfd,
+       lq_qdet, lq_cmp and lq_cp were mended; the cases still missed are listed
+       (``ring_range_ff_hot``, ``park_crossings``, ``duty_skew``, ``duty_reach``,
+       ``obuf_rise_fall``, ``cp_static_offset``).
    * - D11, the loop's time step differs from its preset search's
      - The loop runs at 20 ps (42 steps a 1.2 GHz cycle) and the preset search at 10 ps. Trap's
        frequency error then differs by about 0.14 %, about 26 mV of control at ss, which is part
@@ -292,35 +335,41 @@ The following table lists the findings in the order of the reviews.
      - high
      - One maximum step of 16 ps or less in both.
      - ``loop_lock`` at every corner.
-     - open: issue 'Logic, model and corners'
+     - Fixed. One maximum step of 16 ps serves the preset search and every loop run, and
+       ``loop_lock`` is met at 3.62, 5.96 and 0.86 ps at tt, ss and ff (loop bench, 22:14 to 23:03
+       UTC).
    * - D12, the quad bench feeds the duty adjuster from ideal sources
      - ib is an ideal 20 µA and the clock a 0 Ω source, so the trim's step and range do not move
        with the bias over corners and mismatch.
      - medium
      - ib from lq_bias, and the clock through the ring's output stage.
      - Quad rows.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The quad bench takes ib from lq_bias and its clock through a copy of the ring's output
+       stage; ``quad_trimmed`` is met at tt, ss and ff (quad bench, CI run of 23:12 UTC).
    * - D13, the loop runs with the prescaler stopped
      - The lock detector counts prescaled edges while locked, so the prescaler acts during the
        run, and its load and power are missing.
      - medium
      - ``pre_en`` high in the loop run.
      - ``power`` and ``loop_lock``.
-     - open: issue 'Logic, model and corners'
+     - Fixed. ``pre_en`` is high in the loop's transistor runs, and ``power`` is 9.48 mW at tt (loop
+       bench, 22:14 to 23:03 UTC).
    * - D14, the loop's edge pairing checks reference edges only
      - A feedback at twice the reference rate still pairs, and a transient that stopped early is
        not caught.
      - high
      - Exactly one feedback edge a reference period, and the run must reach its stop time.
      - The measurement's own short tests.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The pairing needs exactly one feedback edge a reference period and the run to reach
+       its stop time, with unit tests of a known answer, a doubled feedback rate and a truncated run
+       (tests/unit/test_loop_measure.py).
    * - D15, one lock row at every corner leaves the typical lock ungated
      - With ss missed the whole ``loop_lock`` row stands pending, so a broken loop at tt would
        pass CI.
      - high
      - A locked row ``loop_lock_typical`` at tt alone, beside ``loop_lock``.
      - That row, met.
-     - open: issue 'Logic, model and corners'
+     - Fixed. ``loop_lock_typical`` is met at tt with 3.62 ps (loop bench, 22:14 to 23:03 UTC).
    * - D16, CI takes about 50 minutes against its aim of 30
      - The three loops run after the other benches at about 30 minutes each, and spur's ten
        samples take 45 CPU-minutes.
@@ -328,7 +377,10 @@ The following table lists the findings in the order of the reviews.
      - A preset that settles within 1 µs (D11), a loop bench under 20 minutes a corner, and the
        two-run method if a corner's transistor settle still passes 30 minutes.
      - CI's wall time in the README.
-     - open: issue 'Logic, model and corners'
+     - Open. The loop serves by the specification's two runs at 14.0 to 15.5 minutes a corner, and
+       CI's whole run needs about 80 minutes on 8 cores by estimate (the clean-clone run of 23:12 UTC,
+       stopped after 43 minutes with the ring, the model and 32 of 52 quad runs done) against its
+       aim of 30 (``bench_time``).
    * - D17, the transistor loop's gain is about 0.7 of the chord κ's
      - The loop bench's response to a 1 ns step at N = 12 fits a linear loop built from the
        pump's 100.7 µA, R, C1, C2 and the ring bench's 0.7 to 1.1 V chord κ only with κ scaled by
@@ -338,7 +390,12 @@ The following table lists the findings in the order of the reviews.
      - The model takes κ's local slope at the lock point and the pump's charge for the short
        pulses of lock from their benches, and this table says which block's gain differed.
      - ``model_agreement``.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The gain that differed was the ring's frequency: it creeps up by 0.4 to 0.9 % over the
+       first 0.5 µs after start as the bank's bottom plates settle. The model takes κ's local slope
+       from its per-band table and the pump's measured short-pulse charge, and the loop bench gives
+       it the creep measured on a separate run of the ring alone; ``model_agreement`` is met at
+       7.29, 9.02 and 9.02 % at tt, ss and ff (loop bench, 22:14 to 23:03 UTC), against 29.4, 66.4
+       and 29.3 % without the creep.
    * - E1, the drift rule passed only on the wrong inputs
      - The rule used the 1200 MHz step (1.5 %) where the 600 MHz end's is about 3 %, the chord κ
        where the gain above the park is 0.85 to 0.91 of it, and 0.4 V of reach where the park
@@ -348,7 +405,11 @@ The following table lists the findings in the order of the reviews.
      - The ring bench checks the reach at every code from the real park level, with that code's
        step and the measured drift. Drift ≤ 4 % with κ ≈ 20 %/V.
      - Ring bench ``hold_margin_pct`` ≥ 0 at every corner. The model's drift case.
-     - open: issue 'Logic, model and corners'
+     - Open. The ring bench checks the reach from the real park level at every code with that code's
+       step and the measured drift, and ``hold_margin`` misses at -0.61, -1.33 and -1.98 % at tt, ss
+       and ff (ring bench, 17:44 to 18:02 UTC), with drift of 11 to 13 % against 4 % (three attempts
+       recorded). The model's drift case gives a loss of lock at tt by 21 mV of control, a hold at
+       ss with 0.108 V to spare, and no band at ratio 12 at two ends of the range at ff.
    * - E2, the κ count and a 3-bit itrim hold loop gain to about ±20 %
      - Park moves with the larger C1 settle in 0.38 to 0.42 µs against 0.2, the buffer
        reproduces 0.37 to 0.40 V of the 0.4 V span, ±1 count in a 32-cycle window is ±4 %, and
@@ -358,7 +419,11 @@ The following table lists the findings in the order of the reviews.
      - A 4-bit itrim (Icp from 0.5 to 1.44 of nominal in 1/16 steps), 0.45 µs a park move, the
        park span as the bias bench measures it, and κ's local slope within ±20 % of its chord.
      - Model bandwidth rows at every ratio and corner, with the search's itrim and after drift.
-     - open: issue 'Logic, model and corners'
+     - Fixed at the locked corners. itrim has four bits (the pump's ``icp_min_ua`` 50.7 and
+       ``icp_max_ua`` 141.5 at tt), park settles in 0.150 µs at tt, κ's local slope stays within
+       0.89 to 1.09 of its chord at tt, ss and ff, and the model's bandwidth is 3.05 to 3.53 MHz
+       (model bench, CI run of 23:12 UTC at tt and ss, 21:54 UTC at ff). Park misses 0.45 µs at two
+       crossings (``park_crossings``).
    * - E3, a 9 fF unit triples the ring's capacitance, current and power
      - A 2.9 fF cell gives steps of 1.1 to 1.4 % at the top and a 9 fF cell on the same ring
        3.6 to 4.3 %. Holding the step needs about three times the node capacitance and current,
@@ -367,7 +432,8 @@ The following table lists the findings in the order of the reviews.
      - Budgets re-planned for the larger unit with ib_ring and the control legs scaled, or two
        MIMs in series.
      - The ring rows and power on the chosen unit.
-     - open: issue 'Logic, model and corners'
+     - Fixed. The ring takes 4.14, 3.17 and 5.34 mW at tt, ss and ff (ring bench), and the whole
+       loop 9.48 mW at tt (loop bench, 22:14 to 23:03 UTC) against 18.
    * - B1, a lock kept at code 0 near pk_lo has too little reach for drift
      - At ff, 1.71 V, searched at 105 C, code 0 at pk_lo (0.665 V) counts the target, so the loop
        locks at 0.665 V. A 4 % speed-up on cooling to −40 °C then needs 0.45 V at 16 to 24 %/V,

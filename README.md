@@ -4,10 +4,11 @@ lepus-quad is a quadrature clock generator for the DDR interface of a SKY130 1.8
 integer-N charge-pump PLL around a three-stage capacitor-banded ring oscillator (600 to 1200 MHz),
 whose static divide-by-2 gives I, IB, Q and QB at 300 to 600 MHz in 50 MHz steps from a 50 MHz
 reference (feedback divider N = 6 to 12 on I). The analog blocks are hand-written SPICE on the
-kit's devices (`cells/`), the logic (band search, lock detection, quadrature trim, registers) will
-be SystemVerilog, and an edge-by-edge Python model will carry the loop dynamics, jitter and lock
-time. The specification and its locked limits are the project's contract; this README shows where
-each of its rows stands.
+kit's devices (`cells/`). The logic (start-up, band search, lock detection, quadrature trim and
+registers) is SystemVerilog (`rtl/`), and an edge-by-edge Python model (`model/`) carries the loop
+dynamics, jitter and lock time from block tables that each corner's benches write. The
+specification and its locked limits are the project's contract; this README shows where each of
+its rows stands.
 
 ```
 ref 50 MHz ─► PFD ─up/dn─► CP ─► LPF ─vctl─► RING (b[5:0]) ─osc─► DUTY (t[6:0]) ─ck/ckb─► DIV2 ─► OBUF x4 ─► I IB Q QB (250 fF each)
@@ -18,104 +19,147 @@ ref 50 MHz ─► PFD ─up/dn─► CP ─► LPF ─vctl─► RING (b[5:0]) �
 
 ## Results
 
-Every locked row of the specification, with its limit, its figure at each corner where measured,
-and where it stands. Ring, quad and spur figures are from `make test` on a clean clone (`.ci/run`, 20 Dec 2026, 11:02
-UTC, same cells as this commit); the loop's are from `signoff sim signoff/lepus_quad.toml loop`
-at each corner on clean clones of this commit, 11:48 UTC, three runs side by side. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow
-devices, high R and C; ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are still
-schematics with estimated wire loads ("met on the schematic"): the ring's layout is a later issue.
+Every locked row of the specification and the project's own rows, with the limit, the figure at
+each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devices, high R and C;
+ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
+and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
+are named in the last column: "CI" is the clean-clone run of `.ci/run` started on 20 Dec 2026 at
+23:12 UTC (commit e3e41dd), and the times are the `signoff sim` runs of the same cells on that day.
 
-| row | figure | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|---|
-| range_low | ring.f_low_mhz | <= 600 MHz | 433.6 | 341.3 | 585.4 | met |
-| range_high | ring.f_high_mhz | >= 1200 MHz | 1599 | 1323 | 2096 | met |
-| band_overlap | ring.overlap_steps | >= 0.333 | 1.026 | 0.368 | 1.511 | met |
-| step_ratio | ring.step_ratio | <= 2.2 | 1.981 | 2.144 | 1.974 | met |
-| ring_duty | ring.duty_err_pct | <= 5 % | 0.76 | 0.85 | 2.47 | met |
-| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | - | - | - | pending: the model |
-| phase_margin | model.pm_min_deg | >= 55 deg | - | - | - | pending: the model |
-| jitter | model.jitter_ps | <= 14 ps | - | - | - | pending: the model |
-| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | - | - | - | pending: the model and band search |
-| lock_time | model.lock_us | <= 20 us | - | - | - | pending: the model and logic |
-| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.443 | 0.913 | 0.500 | met |
-| quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 1.841 | - | - | met (mismatch runs at tt only) |
-| quad_untrimmed (reported) | quad.quad_raw_deg | none | 8.63 to 9.55 | 6.99 to 11.62 | 7.55 to 10.65 | reported; 4.40 to 13.86 over the tt samples |
-| duty | quad.duty_err_pct | <= 2 % | 0.237 | 0.572 | 0.249 | met |
-| duty_mismatch | same, 10 samples at tt | <= 2 % | 0.664 | - | - | met |
-| ref_spur | spur.ref_spur_dbc | <= -32 dBc | -101.3 | -103.0 | -91.6 | met |
-| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -88.6 | - | - | met |
-| loop_lock | loop.phase_err_ps | <= 50 ps | 35.3 | 113.5 | 10.9 | met at tt and ff; missed at ss (pending: the preset leaves a slow tail) |
-| model_agreement | loop.step_err_pct | <= 20 % | - | - | - | pending: the model |
-| power | loop.power_mw (tt only) | <= 18 mW | 6.05 | - | - | met |
-| logic_bench / logic_reset | logic.failures / unknown_outputs | 0 | - | - | - | pending: the logic |
-| flow_route / _setup / _hold | flow.* | 0 / >= 0 / >= 0 | - | - | - | pending: the logic's flow |
-
-Stretch rows: jitter 10 ps (pending with the model), quadrature after trim 1.5 deg: met at every corner on nominal devices (worst 0.913 deg at ss), not under mismatch (1.841 deg worst of 40 tt samples).
-
-### The transistor loop (`make`, bench `loop`)
-
-Whole loop at N = 12 (ring 1200 MHz, I 600 MHz), every block on transistors, preset by the bench's
-own band search (code, then vctl interpolated at 0.7 and 1.1 V), a 1 ns phase step on the
-reference, 1.5 us in all; offsets taken at the PFD's flops (`refs`, `fbs`), after its matched input
-stages.
-
-| corner | preset code, vctl | step applied | settled within 50 ps after | last 20 cycles | vctl at lock | supply power | bench time |
+| row | figure | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|---|
-| tt | 43, 0.931 V | 995 ps | 0.957 us | 35.3 ps | 0.919 V | 6.05 mW | 27.6 min |
-| ss | 58, 0.843 V | 1001 ps | not within the run | 113.5 ps | 0.809 V | 5.38 mW | 26.8 min |
-| ff | 27, 0.906 V | 1003 ps | 0.637 us | 10.9 ps | 0.908 V | 6.84 mW | 31.4 min |
+| range_low | ring.f_low_mhz | <= 600 MHz | 400.4 | 285.1 | 555.3 | met | CI |
+| range_high | ring.f_high_mhz | >= 1200 MHz | 1775 | 1343 | 2343 | met | CI |
+| band_overlap | ring.overlap_steps | >= 0.333 | 1.983 | 1.139 | 3.054 | met | CI |
+| step_ratio | ring.step_ratio | <= 2.2 | 2.017 | 2.040 | 2.127 | met | CI |
+| ring_duty | ring.duty_err_pct | <= 5 % | 2.307 | 1.473 | 2.064 | met | CI |
+| hold_margin (project) | ring.hold_margin_pct | >= 0 % | -0.61 | -1.33 | -1.98 | missed (pending) | CI |
+| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI (tt, ss); model bench, 21:54 (ff) |
+| phase_margin | model.pm_min_deg | >= 55 deg | 66.87 | 65.79 | 66.04 | met | as above |
+| jitter | model.jitter_ps | <= 14 ps | 8.36 | 5.91 | 10.95 | met | as above |
+| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.839 to 0.932 | 0.738 to 0.924 | 0.830 to 0.975 | met | as above |
+| lock_time | model.lock_us | <= 20 us | 13.34 | 13.70 | 13.32 | met | as above |
+| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.362 | 1.053 | 0.716 | met | CI |
+| quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 2.511 | - | - | met (tt only) | quad with samples, 20:17 |
+| duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.937 | 0.375 | met | CI |
+| duty_mismatch | same, 10 samples at tt | <= 2 % | 0.83 | - | - | met (tt only) | quad with samples, 20:17 |
+| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.18 | -78.72 | -87.42 | met | spur bench: tt 20:29, ss 18:48, ff 18:29 |
+| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | SPUR_MM | - | - | SPUR_MM_STATUS | SPUR_MM_RUN |
+| loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 3.62 | 5.96 | 0.86 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
+| loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
+| model_agreement | loop.step_err_pct | <= 20 % | 7.29 | 9.02 | 9.02 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
+| power | loop.power_mw (tt only) | <= 18 mW | 9.48 | - | - | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
+| logic_bench / logic_reset | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | - | - | met (no corner bears on them) | logic bench, 21:53 |
+| flow_route / _setup / _hold | flow.* | 0 / >= 0 / >= 0 | - | - | - | not built (pending) | - |
 
-The loop was first closed on behavioural blocks and the blocks swapped in one at a time: every
-step locked ([doc/loop-swap.md](doc/loop-swap.md)).
+The stretch rows are printed and gate nothing. Jitter against 10 ps is met at tt and ss and missed
+at ff (10.95 ps); quadrature after trim against 1.5 deg is met at every corner on nominal
+devices and missed under mismatch (2.51 deg, sample 10, 45 % input at 600 MHz).
+
+### The transistor loop (bench `loop`)
+
+The whole transistor settle of the loop took 27 to 41 minutes a corner, so CI runs the
+specification's two runs at every corner, each from the preset that band search and park leave
+(code, control and itrim found on the ring parked in the loop's context), with the prescaler
+running and a maximum time step of 16 ps. The settling run has the transistor PFD, pump, filter
+and bias with a behavioural ring and dividers fitted to that corner's benches; the ten-cycle run
+is every block on transistors started in lock; the step run is the transistor loop's response to
+the 1 ns step over 0.5 us against the model's from the same preset. The table gives the figures of
+the loop bench runs of 20 Dec 2026 (tt 22:14, ss 22:30, ff 22:47 UTC).
+
+| corner | preset code, vctl, itrim | phase error, last 20 cycles | settled after | count, sign | power | step error (model) | bench time |
+|---|---|---|---|---|---|---|---|
+| tt | 39, 0.865 V, 10 | 3.62 ps | 0.595 us | 1, 1 | 9.48 mW | 7.29 % | 14.5 min |
+| ss | 59, 0.921 V, 15 | 5.96 ps | 0.755 us | 1, 1 | 8.07 mW | 9.02 % | 14.0 min |
+| ff | 22, 0.938 V, 5 | 0.86 ps | 0.575 us | 1, 1 | 11.26 mW | 9.02 % | 15.5 min |
+
+Those runs set the preset's itrim from the band's count at vpark. The commit that follows them
+normalises it by the target count, as the logic now does (design review B4); at tt this moves the
+model's itrim at one ratio by one step, and the loop bench was not run again after the change.
+The model is given the ring's start-up creep, measured on a separate run of the ring alone at the
+preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it the step error is 29.4,
+66.4 and 29.3 % (doc/attempts/loop-model-agreement.md).
+
+The whole transistor settle is `make loop-settle CORNER=..`. It was started at tt, ss and ff on
+20 Dec 2026 at 23:24 UTC and stopped unfinished at 23:42 UTC to leave the machine to the CI run;
+it has no result on these cells yet.
+
+### The model (bench `model`)
+
+The model's figures are taken over the ratios 12 to 24 with the band and itrim that the search
+chooses. The jitter on I at 600 MHz (10 kHz to 25 MHz) is an estimate from simulated
+sensitivities and device noise; the table gives it by source.
+
+| corner | bandwidth | margin | jitter: all, ring, bias, pump, R, reference and dividers | lock control | lock time | drift case | run |
+|---|---|---|---|---|---|---|---|
+| tt | 3.234 to 3.360 MHz | 66.87 deg | 8.36, 7.86, 2.74, 0.60, 0.36, 0.10 ps | 0.839 to 0.932 V | 13.34 us | lock lost by 21 mV | CI |
+| ss | 3.282 to 3.527 MHz | 65.79 deg | 5.91, 5.73, 1.32, 0.56, 0.32, 0.13 ps | 0.738 to 0.924 V | 13.70 us | held, 0.108 V to spare | CI |
+| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | model bench, 21:54 | |
 
 ### Bench times and CI
 
-| bench | what it runs | time a corner (clean-clone run of 20 Dec 2026, 11:02 UTC) |
-|---|---|---|
-| ring | 64 codes at 0.5 / 0.9 / 1.3 V, two ngspice runs | 5.0 / 4.9 / 5.9 min (tt / ss / ff; budget 4: over on the loaded machine, 2.6 to 3.3 min alone) |
-| spur | ring gain near 1200 MHz, then PFD, pump and filter in lock for 2 us | 4.3 / 3.9 / 4.4 min; each of the 10 tt samples about 4.5 min (budget 3: over) |
-| quad | duty, div2, four buffers, detector, comparator, binary trim | 1.9 / 1.9 / 1.9 min at 600 MHz, 45 % (budget 2); 1.4 min a tt sample |
-| loop | preset search, 43 ns pre-run, 1.5 us of the whole loop | 35.3IMES |
+The table gives each bench's time a corner, alone on the machine or beside the other helpers'
+runs, against the plan's budget.
 
-CI's wall time: not yet measured whole. The clean-clone run of 11:02 UTC (8 cores) had finished
-ring, spur, quad and the three loops after 46 minutes when it was stopped for a fix of the loop
-bench's preset, before its fault check (quad_trimmed at three corners, about 2 minutes a run); a
-whole run is estimated at about 50 minutes, against CI's aim of 30 and its limit of 120. The
-three transistor loops, started after the other benches, set it.
+| bench | time a corner | budget |
+|---|---|---|
+| ring | 4.7 to 6.8 min alone; 24 to 29 min inside CI | 6 min (issue) |
+| model | 7.7 to 9.9 min; 34 min inside CI | 8 min |
+| loop | 14.0 to 15.5 min | 15 min (issue), 20 min (plan) |
+| spur | 5.6 min at tt | 3 min |
+| quad | 5.2 to 5.9 min for the four cases | 2 min |
+| logic | 0.5 min | 2 min |
+
+CI's wall time is not met. The clean-clone run of 20 Dec 2026, started at 23:12 UTC with an empty
+HOME, had finished the ring and the model at every corner and 32 of the 52 quad runs after 43
+minutes, when it was stopped; the spur, loop and fault runs had not started. Its CPU work adds up
+to about 10 CPU-hours, about 80 minutes on the 8 cores at best, against the aim of 30 minutes and
+the 45 that the issue allowed (pending row `bench_time`). The figures of the completed parts
+equal the `signoff sim` runs of the same cells.
 
 ### Open items
 
-`signoff/pending` lists every row, cell, part and fault not built or not met, each with its
-reason; CI prints it after the verdict. In short: the model's rows (bandwidth, margin, jitter,
-lock control, lock time, model agreement) wait for the model; the logic's rows (bench, reset,
-flow) wait for the SystemVerilog; the ring's layout, the datasheet and three of the four faults
-wait for their parts. Review cases still open: supply and temperature drift after lock (S1), the
-duty trim's span between 600 and 1200 MHz rings (R4), and R1's parked margin at ff. The review
-table is [doc/design_review.rst](doc/design_review.rst); design failures met on the way are in
-[doc/failures/](doc/failures/).
+`signoff/pending` lists every row, part and case not built or not met, each with its reason and
+best figure; CI prints it after the verdict. In short: `hold_margin` (the ring's drift at a fixed
+code and control is 11 to 13 % against about 4 %), the logic's flow rows (the next issue), the
+ring's layout with its fault and the datasheet; and, as the project's own rows, the drift after
+lock, the ring's centring and its range at a hot crossing, R1's parked margin at ff, the ring's
+creep, R4's trim span, the crossings' misses (park, duty skew and reach, buffer rise over fall,
+the pump's static offset), the bench times and the jitter stretch at ff. The review table is
+[doc/design_review.rst](doc/design_review.rst), the crossings [doc/crossings.md](doc/crossings.md),
+design failures [doc/failures/](doc/failures/) and attempts at missed targets
+[doc/attempts/](doc/attempts/).
 
 ## Commands on a fresh machine
 
-- `make` is the main job: the whole transistor loop at tt (N = 12, I at 600 MHz) from a preset
-  with a 1 ns phase step, printing its figures (`signoff sim signoff/lepus_quad.toml loop --corner tt`).
-- `make test` is what `.ci/run` calls: `signoff run` whole on each configuration in `signoff/`,
-  then the pending list `signoff/pending`.
-
-Block benches: `make sim-BLOCK` runs one block's bench at tt (`CORNER=ss` or `ff` for the
-extremes): bias, cp, lpf, park, pfd, ndiv, pre16, duty, div2, obuf, qdet, cmp, ring, loop. `make
-swap` closes the loop on behavioural blocks and swaps them one at a time for transistors.
+- `make` is the main job: the transistor loop at tt (N = 12, I at 600 MHz) from the preset that
+  band search and park leave, by the specification's two runs, with the model's response to the
+  same 1 ns step beside it (`signoff sim signoff/lepus_quad.toml loop --corner tt`).
+- `make test` is what `.ci/run` calls: the unit tests, `signoff run` whole on each configuration
+  in `signoff/`, then the pending list `signoff/pending`.
+- `make sim-BENCH CORNER=tt|ss|ff` runs one bench through `signoff sim`: the signoff benches ring,
+  loop, spur, quad, model and logic, and the block benches bias, cp, lpf, park, pfd, ndiv, pre16,
+  duty, div2, obuf, qdet, cmp, blockchar and noise.
+- Longer runs outside CI: `make loop-settle CORNER=..` (the whole transistor settle, 30 to 40
+  minutes a corner), `make crossings` (every block bench at the four crossings of process, supply
+  and temperature, doc/crossings.md) and `make swap` (the loop closed on behavioural blocks, then
+  swapped to transistors one block at a time, doc/loop-swap.md).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with
-ngspice and the sky130 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice, Icarus Verilog, Yosys and the sky130 kit under `$PDK_ROOT`; `.ci/run` installs the Python
+packages (numpy, scipy, cocotb). `signoff run` ends in one verdict line, and only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
+The folders of the repository are listed below.
+
 | folder | what |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `lq_top.spice` holds only instances; `cells/gen/` writes the ring's cell from its parameters |
-| `benches/` | a bench a block (`blocks.toml` runs them through `signoff sim`), the ring and loop benches |
+| `cells/` | one SPICE subcircuit a block, written by hand; `lq_top.spice` holds only instances |
+| `rtl/` | the control logic `lq_ctrl` in SystemVerilog, one module a file, with its rules (rtl/README.md) |
+| `model/` | the edge-by-edge loop model, its fit to the block tables, jitter by source (model/README.md) |
+| `benches/` | the signoff benches (ring, loop, spur, quad, model, logic) and a bench a block (`blocks.toml`, `crossings.toml`) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `tests/` | behavioural blocks and the swap test (`tests/loop_swap.py`); `tests/faults/` holds planted test bugs |
-| `rtl/` | the logic's rules from the reviews (the SystemVerilog is not built yet) |
-| `doc/` | ports and conventions, the review table, design failures, attempts |
+| `tests/` | unit tests of every measurement and the model, the logic's cocotb bench, behavioural blocks and the swap test, planted test bugs (`tests/faults/`), generated corner tables (`tests/cases/`) |
+| `doc/` | ports and conventions, the design review table, crossings, noise, design failures and attempts |

@@ -83,10 +83,16 @@ case. When no control reaches the goal the case reports the loss and gives no ma
 
 `compare.step_error` runs the model from the transistor run's preset (code, itrim, vctl and the
 step as applied) and returns the largest difference of fb - ref over the first 0.5 us, in percent
-of the step. The ring bench and the ring inside the whole loop differ in absolute frequency by a
-few tenths of a percent, which a loop of 3 MHz bandwidth turns into a phase ramp of tens of
-picoseconds a cycle. Given `vctl_end`, the transistor run's control at lock, the model therefore
-starts as far from its own lock control as the transistor run started from its own.
+of the step. The loop bench starts the model at the preset control, as the transistor run starts.
+
+The transistor ring runs faster at a fixed code and control for microseconds after it starts,
+while the bottom plates of its off capacitors settle, by about 0.4 to 0.9 % over the window. The
+loop bench measures that creep on a separate run of the ring alone with its real bias, at the
+preset code and control and started as the loop starts it, and passes it as `creep`: the model's
+ring then runs at its table's frequency times the measured ratio at each instant. Nothing from
+the transistor loop's own run is fed to the model. `vctl_end`, the transistor run's control at
+lock, starts the model as far from its own lock control as the transistor run started from its
+own; the loop bench no longer uses it.
 
 ## 7. Band search
 
