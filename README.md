@@ -34,7 +34,7 @@ are named in the last column: "CI" is the clean-clone run of `.ci/run` started o
 | step_ratio | ring.step_ratio | <= 2.2 | 2.017 | 2.040 | 2.127 | met | CI |
 | ring_duty | ring.duty_err_pct | <= 5 % | 2.307 | 1.473 | 2.064 | met | CI |
 | hold_margin (project) | ring.hold_margin_pct | >= 0 % | -0.61 | -1.33 | -1.98 | missed (pending) | CI |
-| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI (tt, ss); model bench, 21:54 (ff) |
+| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI (tt, ss); model bench at ff, 21:54 and 23:50 (the same figures) |
 | phase_margin | model.pm_min_deg | >= 55 deg | 66.87 | 65.79 | 66.04 | met | as above |
 | jitter | model.jitter_ps | <= 14 ps | 8.36 | 5.91 | 10.95 | met | as above |
 | lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.839 to 0.932 | 0.738 to 0.924 | 0.830 to 0.975 | met | as above |
@@ -74,8 +74,8 @@ the loop bench runs of 20 Dec 2026 (tt 22:14, ss 22:30, ff 22:47 UTC).
 | ff | 22, 0.938 V, 5 | 0.86 ps | 0.575 us | 1, 1 | 11.26 mW | 9.02 % | 15.5 min |
 
 Those runs set the preset's itrim from the band's count at vpark. The commit that follows them
-normalises it by the target count, as the logic now does (design review B4); at tt this moves the
-model's itrim at one ratio by one step, and the loop bench was not run again after the change.
+normalises it by the target count, as the logic now does (design review B4), which may move the
+preset's itrim by one step; the loop bench was not run again after the change.
 The model is given the ring's start-up creep, measured on a separate run of the ring alone at the
 preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it the step error is 29.4,
 66.4 and 29.3 % (doc/attempts/loop-model-agreement.md).
@@ -94,7 +94,21 @@ sensitivities and device noise; the table gives it by source.
 |---|---|---|---|---|---|---|---|
 | tt | 3.234 to 3.360 MHz | 66.87 deg | 8.36, 7.86, 2.74, 0.60, 0.36, 0.10 ps | 0.839 to 0.932 V | 13.34 us | lock lost by 21 mV | CI |
 | ss | 3.282 to 3.527 MHz | 65.79 deg | 5.91, 5.73, 1.32, 0.56, 0.32, 0.13 ps | 0.738 to 0.924 V | 13.70 us | held, 0.108 V to spare | CI |
-| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | model bench, 21:54 | |
+| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | model bench, 21:54 and 23:50 |
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the tree, a slip a designer could make;
+the table gives the row it must fail and the run that showed it failing.
+
+| fault | slip | row | figure with the fault | run |
+|---|---|---|---|---|
+| qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 5.99 to 7.57 deg at tt | quad bench on a patched copy, 20 Dec 2026, 23:50 UTC |
+| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | bandwidth_low | 1.891 MHz at tt | model bench on a patched copy, 20:53 UTC |
+| cp_park_switch_phase | lq_cp's series park switches on the wrong phase (a dead pump) | ref_spur | 0 dBc at tt (no pull-in) | spur bench on a patched copy, 18:06 UTC, before lq_cp's lvt switches |
+| logic_count_threshold_one | loss of lock on a count off by one, not two | logic_bench | 1 failure | logic bench on a patched copy, 23:50 UTC |
+
+The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
@@ -115,7 +129,10 @@ HOME, had finished the ring and the model at every corner and 32 of the 52 quad 
 minutes, when it was stopped; the spur, loop and fault runs had not started. Its CPU work adds up
 to about 10 CPU-hours, about 80 minutes on the 8 cores at best, against the aim of 30 minutes and
 the 45 that the issue allowed (pending row `bench_time`). The figures of the completed parts
-equal the `signoff sim` runs of the same cells.
+equal the `signoff sim` runs of the same cells. Runs made after it, with the three loops beside the
+ten spur samples, used up the machine's 23 GB and lost two loop runs to the kernel's
+out-of-memory killer; the spur bench's decks now keep only the two vectors they read
+(doc/failures/spur-memory.md).
 
 ### Open items
 
