@@ -43,8 +43,8 @@ are named in the last column: "CI" is the clean-clone run of `.ci/run` started o
 | quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 2.511 | - | - | met (tt only) | quad with samples, 20:17 |
 | duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.937 | 0.375 | met | CI |
 | duty_mismatch | same, 10 samples at tt | <= 2 % | 0.83 | - | - | met (tt only) | quad with samples, 20:17 |
-| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.18 | -78.72 | -87.42 | met | spur bench: tt 20:29 and 21 Dec 00:23, ss 18:48, ff 18:29 |
-| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -84.56 | - | - | met (tt only) | spur with samples, 21 Dec 00:23 |
+| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.18 | -78.72 | -87.42 | met | spur bench: tt 20:29 and 21 Dec 00:22, ss 18:48, ff 18:29 |
+| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -84.56 | - | - | met (tt only) | spur with samples, 21 Dec 00:22 |
 | loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 3.62 | 5.96 | 0.86 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
 | loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
 | model_agreement | loop.step_err_pct | <= 20 % | 7.29 | 9.02 | 9.02 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
