@@ -74,8 +74,10 @@ the loop bench runs of 20 Dec 2026 (tt 22:14, ss 22:30, ff 22:47 UTC).
 | ff | 22, 0.938 V, 5 | 0.86 ps | 0.575 us | 1, 1 | 11.26 mW | 9.02 % | 15.5 min |
 
 Those runs set the preset's itrim from the band's count at vpark. The commit that follows them
-normalises it by the target count, as the logic now does (design review B4), which may move the
-preset's itrim by one step; the loop bench was not run again after the change.
+normalises it by the target count, as the logic now does (design review B4). The loop bench at tt
+was run again on the final commit in a clean clone with an empty HOME (21 Dec 2026, 00:47 UTC,
+14.8 min): the same itrim (10) and the same figures to the last digit. ss and ff were not run
+again.
 The model is given the ring's start-up creep, measured on a separate run of the ring alone at the
 preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it the step error is 29.4,
 66.4 and 29.3 % (doc/attempts/loop-model-agreement.md).
