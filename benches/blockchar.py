@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 import csv
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -34,8 +33,9 @@ class CharError(RuntimeError):
 # ngspice and files
 # -----------------------------------------------------------------------------
 def ngspice(folder, name, text, outputs):
-    """Writes the deck, runs it in folder, returns the log; raises on any failure or on an
-    output file that the run did not write."""
+    """Writes the deck, runs it in folder (once in a sign-off run, shared with any other bench
+    that runs it), returns the log; raises on any failure or on an output file that the run did
+    not write."""
     benchenv.spiceinit(folder)
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
@@ -44,12 +44,10 @@ def ngspice(folder, name, text, outputs):
     with open(path, "w") as handle:
         handle.write(text)
     log_path = path.rsplit(".", 1)[0] + ".log"
-    with open(log_path, "w") as log:
-        try:
-            code = subprocess.run(["ngspice", "-b", os.path.abspath(path)], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
-        except FileNotFoundError:
-            raise CharError("ngspice is not on PATH") from None
+    try:
+        code = benchenv.ngspice(folder, name, log_path, outputs, share=True)
+    except FileNotFoundError:
+        raise CharError("ngspice is not on PATH") from None
     with open(log_path) as log:
         text = log.read()
     bad = [line for line in text.splitlines()

@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -21,8 +22,9 @@ NDIV         = 12
 F_RING       = 2 * NDIV * ld.FREF
 STEP_S       = 1e-9        # phase step: the reference 1 ns ahead of the first feedback edge
 JOBS         = 3
-RING_CHUNK   = 8           # ring table codes a process
-T_SETTLE     = 3.0e-6      # (a) behavioural ring and dividers, from release
+# (a) behavioural ring and dividers, from release: at tt the last 20 cycles' worst offset was
+# 2.8 ps ending at 2 us and 3.6 ps at 3 us (run of 21 Dec 2026, 03:04 UTC); the row allows 50
+T_SETTLE     = 2.0e-6
 T_COMPARE    = 0.5e-6      # (c) transistors, from the first reference edge
 T_WHOLE      = 1.5e-6      # --settle: transistors alone, from release
 N_CHECK      = 10          # (b) reference cycles on transistors, started in lock
@@ -145,22 +147,7 @@ def ring_table(env, folder, codes):
         import ring as ringbench
     except ImportError as err:
         raise ld.BenchError(f"the ring bench is missing: {err}")
-    return ringbench.measure(env, folder, codes=codes, drift=False, jobs=1)
-
-
-def merge_tables(folders, path):
-    """One ring_table.csv from the chunks' tables, rows by code."""
-    head, rows = None, []
-    for folder in folders:
-        with open(os.path.join(folder, "ring_table.csv")) as fh:
-            lines = [line for line in fh if line.strip()]
-        if head is not None and lines[0] != head:
-            raise ld.BenchError(f"{folder}/ring_table.csv: columns differ from the first chunk's")
-        head = lines[0]
-        rows += lines[1:]
-    rows.sort(key=lambda line: int(line.split(",")[0]))
-    with open(path, "w") as fh:
-        fh.write(head + "".join(rows))
+    return ringbench.measure(env, folder, codes=codes, drift=False, jobs=1, dfdib=False)
 
 
 def block_tables(env, folder, names):
@@ -297,7 +284,8 @@ def creep_ratio(f_periods, f_table):
 
 
 def model_fit(char):
-    return ld.model_part("fit").Fit.from_folder(char)
+    """The model from the pump, filter and delay tables and the band curves of run (a)."""
+    return ld.model_part("fit").Fit.from_folder(char, partial_ring=True)
 
 
 def step_error(fit, p, pairs, creep=None):
@@ -363,14 +351,10 @@ def two_runs(env, t_start):
         return preset(env.folder, *ld.settle_preset(search, inc, env.vdd, F_RING, table, codes,
                                                     jobs=JOBS))
 
-    def chunk(k):
-        codes = range(k, min(k + RING_CHUNK, 64))
-        return lambda r: ring_table(env, os.path.join(char, f"ring_{k}"), codes)
-
     creep_count = int(np.ceil(T_COMPARE / ld.TREF)) + 3
     # (function, needs, processes), listed in the order free processes take them up: the preset
     # search (a further round of park runs takes all three), the transistor runs, then the
-    # tables, the pump's long charge run and the slowest ring codes first
+    # tables and the pump's long charge run
     tasks = {
         "coarse":   (lambda r: ld.coarse_code(os.path.join(search, "coarse"), inc, env.vdd,
                                               F_RING), (), 1),
@@ -389,13 +373,11 @@ def two_runs(env, t_start):
                      ("preset", "delays"), 1),
         "b":        (lambda r: part_b(env, env.path("b"), r["preset"], *r["pre"]), ("pre",), 1),
         "pump":     (lambda r: block_tables(env, char, ("pump",)), ("preset",), 1),
-        **{f"ring_{k}": (chunk(k), ("preset",), 1) for k in range(0, 64, RING_CHUNK)},
         "lpf":      (lambda r: block_tables(env, char, ("lpf",)), (), 1),
     }
     r = ld.run_graph(JOBS, tasks)
     p, a, b, c = r["preset"], r["a"], r["b"], r["c"]
-    merge_tables([os.path.join(char, f"ring_{k}") for k in range(0, 64, RING_CHUNK)],
-                 os.path.join(char, "ring_table.csv"))
+    shutil.copy(os.path.join(env.path("a"), "ring", "ring_table.csv"), char)
     fit = model_fit(char)
     t_creep, ratio = creep_ratio(r["creep"], fit.ring.f(p.code, p.vctl))
     with open(env.path("ring_creep.csv"), "w") as fh:

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 import os
 import re
-import subprocess
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import numpy as np
@@ -41,12 +40,10 @@ def run_ngspice(folder, deck_name, text):
     with open(os.path.join(folder, deck_name), "w") as fh:
         fh.write(text)
     log = os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log")
-    with open(log, "w") as out:
-        try:
-            rc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH")
+    try:
+        rc = benchenv.ngspice(folder, deck_name, log)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
     with open(log) as fh:
         lines = fh.read().splitlines()
     bad = [l for l in lines if l.lower().startswith(("error", "fatal"))

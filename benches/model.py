@@ -186,7 +186,8 @@ def characterise(env, tables, noise=True, drift=True):
                          NOISE_RESERVE if noise else 0)
 
     def ring_table():
-        return ring.measure(env, sub("ring"), codes=range(64), drift=drift, jobs=PROCESSES)
+        return ring.measure(env, sub("ring"), codes=range(64), drift=drift, jobs=PROCESSES,
+                            dfdib=False)
 
     def noise_run():
         try:
@@ -253,7 +254,7 @@ def lock_times(tables):
 # Figures from one folder of tables
 # -----------------------------------------------------------------------------
 FIGURE_RUNS = (
-    ("bw_min_mhz, bw_max_mhz, pm_min_deg, kappa_local_*, pump_gain_ua",
+    ("bw_min_mhz, bw_max_mhz, pm_min_deg, kappa_local_*, pump_gain_ua, pump_trim_ratio",
      "the ring, pump, lpf and delays runs"),
     ("vctl_min_v, vctl_max_v", "the ring run (table and park levels)"),
     ("jitter_ps, jitter_*_ps", "the noise run, with the ring, pump, lpf and delays runs"),
@@ -317,7 +318,8 @@ def figures(tables, with_lock=True, noise_point=None):
     out += [("drift_hold_margin_v", hold.margin_v)] if hold is not None else []
     out += [("kappa_local_min_pct_v", 100 * min(r[2].kappa for r in rows)),
             ("kappa_local_max_pct_v", 100 * max(r[2].kappa for r in rows)),
-            ("pump_gain_ua", 1e6 * gain24.icp)]
+            ("pump_gain_ua", 1e6 * gain24.icp),
+            ("pump_trim_ratio", model.pump.gain(gain24.vctl, 15) / model.pump.gain(gain24.vctl, 0))]
     if with_lock:
         times = lock_times(tables)
         out += [(f"lock_us_n{n}", times[n]) for n in NDIVS]

@@ -6,7 +6,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -183,10 +182,9 @@ def ngspice(folder, name, text, outputs):
     with open(path, "w") as handle:
         handle.write(text)
     log_path = path.rsplit(".", 1)[0] + ".log"
-    with open(log_path, "w") as log, SLOTS[0]:
+    with SLOTS[0]:
         try:
-            code = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
+            code = benchenv.ngspice(folder, name, log_path)
         except FileNotFoundError:
             raise NoiseError("ngspice is not on PATH") from None
     with open(log_path) as handle:

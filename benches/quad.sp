@@ -52,9 +52,11 @@ cyib yib 0 250f
 cyq yq 0 250f
 cyqb yqb 0 250f
 xqd vdd 0 yi yq yib yqb xp xn lq_qdet
+* the detector's filters start at mid-supply, where quadrature leaves them
+.ic v(xqd.mp1)={vdd/2} v(xqd.mp2)={vdd/2} v(xp)={vdd/2} v(xqd.mn1)={vdd/2} v(xqd.mn2)={vdd/2} v(xn)={vdd/2}
 
-* ---- comparator, clocked at 99, 148, ... 344 ns (decisions for bits 5..0)
-vclk clk 0 pulse(0 {vdd} 99n 50p 50p 5n 49n)
+* ---- comparator, clocked at 50, 99, ... 295 ns (decisions for bits 5..0)
+vclk clk 0 pulse(0 {vdd} 50n 50p 50p 5n 49n)
 xcmp vdd 0 clk xp xn dec lq_cmp
 cdec dec 0 10f
 
@@ -68,7 +70,7 @@ let pw = 0
 * Each run is a plot of its own, so what carries over lives in the const plot.
 let pass = 0
 while pass < 2
-  tran 10p 20n
+  tran 10p 12n
   let const.vsup = v(vdd)[0]
   let const.th = 0.5*v(vdd)[0]
   if pass = 0
@@ -95,13 +97,13 @@ let code = 32
 let bit = 5
 * Each decision is read 4 ns after its clock edge (at ss the comparator takes over 1 ns), and
 * the detector has 45 ns to settle at the new code before the next one.
+stop when time = 54n
 stop when time = 103n
 stop when time = 152n
 stop when time = 201n
 stop when time = 250n
 stop when time = 299n
-stop when time = 348n
-tran 10p 392n
+tran 10p 343n
 while bit >= 0
   let n = length(v(dec))
   let dv = v(dec)[n-1]
@@ -170,8 +172,8 @@ let dd[2] = abs((f_ib - r_ib)/tp*100 - 50)
 let dd[3] = abs((f_qb - r_qb)/tp*100 - 50)
 let duty_err_pct = vecmax(dd)
 
-* ---- trimmed: one I period from the first I rise after 380 ns
-meas tran t_i when v(yi)=$&th rise=1 td=380n
+* ---- trimmed: one I period from the first I rise after 331 ns
+meas tran t_i when v(yi)=$&th rise=1 td=331n
 meas tran t_q when v(yq)=$&th rise=1 td=$&t_i
 meas tran t_ib when v(yib)=$&th rise=1 td=$&t_q
 meas tran t_qb when v(yqb)=$&th rise=1 td=$&t_ib

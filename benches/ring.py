@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -295,12 +294,12 @@ def hold_margin(f, codes, vpark, slow, fast):
 
 
 # ---- runs -----------------------------------------------------------------------
-def run_ngspice(folder, tag, deck):
+def run_ngspice(folder, tag, deck, outputs):
+    """One deck; shared with another bench of the sign-off run that runs the same deck."""
     with open(os.path.join(folder, f"{tag}.sp"), "w") as fh:
         fh.write(deck)
-    with open(os.path.join(folder, f"{tag}.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+    rc = benchenv.ngspice(folder, f"{tag}.sp", os.path.join(folder, f"{tag}.log"), outputs,
+                          share=True)
     with open(os.path.join(folder, f"{tag}.log")) as fh:
         text = fh.read()
     if rc != 0:
@@ -315,7 +314,8 @@ def table_job(folder, includes, vdd, codes, vctls, tag, corner, dib=0.0):
         if name.startswith(tag + "_"):
             os.remove(os.path.join(folder, name))
     deck, win = ring_deck(includes, vdd, codes, vctls, tag, corner, dib)
-    run_ngspice(folder, tag, deck)
+    run_ngspice(folder, tag, deck,
+                [f"{tag}_op.txt"] + [f"{tag}_v{k}.dat" for k in range(len(vctls))])
     op = read_values(os.path.join(folder, f"{tag}_op.txt"))
     res = {}
     for k, v in enumerate(vctls):
@@ -329,8 +329,9 @@ def table_job(folder, includes, vdd, codes, vctls, tag, corner, dib=0.0):
     return res, op
 
 
-def measure(env, folder, codes=CODES, drift=True, jobs=JOBS):
-    """Ring table, drift and figures at env's corner; CSVs into folder; raises on any failure."""
+def measure(env, folder, codes=CODES, drift=True, jobs=JOBS, dfdib=True):
+    """Ring table, drift and figures at env's corner; CSVs into folder; raises on any failure.
+    Without dfdib, the ib step run and its figure are left out."""
     t_start = time.time()
     codes = sorted(set(codes))
     if not codes or codes[0] < 0 or codes[-1] > 63:
@@ -354,14 +355,15 @@ def measure(env, folder, codes=CODES, drift=True, jobs=JOBS):
             with open(hp, "w") as fh:
                 fh.write(corner_header(env.header, vd, tc))
             todo.append(("drift", f"d{n}", [hp, env.netlist], dcodes, DRIFT_VCTLS, vd, 0.0))
-    fcodes = [c for c in DFDIB_CODES if c in codes] or [codes[len(codes) // 2]]
-    todo.append(("dfdib", "ib", includes, fcodes, (VCTL_MID,), env.vdd, DIB))
+    if dfdib:
+        fcodes = [c for c in DFDIB_CODES if c in codes] or [codes[len(codes) // 2]]
+        todo.append(("dfdib", "ib", includes, fcodes, (VCTL_MID,), env.vdd, DIB))
     todo.append(("park", "pk", includes, None, None, env.vdd, 0.0))
 
     def work(job):
         kind, tag, inc, cs, vs, vd, dib = job
         if kind == "park":
-            run_ngspice(folder, tag, park_deck(inc, vd, tag))
+            run_ngspice(folder, tag, park_deck(inc, vd, tag), [f"{tag}_op.txt"])
             return job, read_values(os.path.join(folder, f"{tag}_op.txt")), None
         res, op = table_job(folder, inc, vd, cs, vs, tag, env.corner, dib)
         return job, res, op
@@ -453,7 +455,8 @@ def measure(env, folder, codes=CODES, drift=True, jobs=JOBS):
         if st:
             figs["hold_margin_pct"] = hold_margin(f, codes, vpark, interpolate_codes(slow_k, codes),
                                                   interpolate_codes(fast_k, codes))
-    figs["dfdib_pct_pct"] = max(ib / DIB * (f_dib[c] - mid[c]) / mid[c] for c in f_dib)
+    if dfdib:
+        figs["dfdib_pct_pct"] = max(ib / DIB * (f_dib[c] - mid[c]) / mid[c] for c in f_dib)
     pc = min(codes, key=lambda c: abs(mid[c] - 1200.0))
     figs["power_mw"] = (iring[pc] + ib) * env.vdd * 1e3
     figs["power_code"] = pc

@@ -17,9 +17,12 @@ FREF         = ld.FREF
 F_RING       = 1.2e9
 NRING        = 24          # ring cycles a reference cycle at I = 600 MHz
 LOCKS        = (0.5, 0.9, 1.3)
-START_OFF    = 0.02        # vctl and vc1 start this far from lock, towards mid-range
+START_OFF    = 5e-3        # vctl and vc1 start this far from lock, towards mid-range
 T_RELEASE    = 90.5e-9     # PFD out of reset 0.5 ns after the reference edge at 90 ns
-T_STOP       = 2.0e-6
+# The fref ripple falls with the loop's phase error, by half each 0.2 us at tt: 20 mV off
+# needed 2 us to reach the ripple that 5 mV off reaches by 1.6 us. A dead pump still leaves
+# vctl and the feedback phase off (VCTL_TOL, PHASE_TOL).
+T_STOP       = 1.6e-6
 N_AVG        = 10          # reference periods of the ripple window
 VCTL_TOL     = 3e-3        # pulled in: mean vctl this close to the lock control
 PHASE_TOL    = 10e-12      # and the feedback phase moving less than this over the window
@@ -172,7 +175,7 @@ def ring_band(env):
     guess = ld.coarse_code(env.path("coarse"), env.includes(), env.vdd, F_RING)
     codes = ld.park_codes(guess)
     folders = {c: env.path(f"ring_{c}") for c in codes}
-    figures = ld.run_parallel(JOBS, [(ringbench.measure, (env, folders[c], [c], False, 1))
+    figures = ld.run_parallel(JOBS, [(ringbench.measure, (env, folders[c], [c], False, 1, False))
                                      for c in codes])
     at_mid = {c: float(np.interp(0.9, *ld.band_points(folders[c], c))) for c in codes}
     code = min(codes, key=lambda c: abs(at_mid[c] - F_RING))

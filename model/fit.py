@@ -93,24 +93,33 @@ class Ring:
     """Least-squares cubic in vctl per band (quadratic from three controls), continued by its end
     slope; a quadratic stands in where the cubic does not rise everywhere."""
 
-    def __init__(self, vctl, f_hz):
+    def __init__(self, vctl, f_hz, codes=None):
         vctl = np.asarray(vctl, float)
         f_hz = np.asarray(f_hz, float)
-        if f_hz.shape != (CODES, len(vctl)) or len(vctl) < 3:
-            raise FitError(f"ring: need {CODES} codes at three or more controls, got {f_hz.shape}")
+        codes = list(range(CODES)) if codes is None else [int(c) for c in codes]
+        if (len(set(codes)) != len(codes) or not codes
+                or not all(0 <= c < CODES for c in codes)):
+            raise FitError(f"ring: codes must be distinct, within 0 to {CODES - 1}")
+        if f_hz.shape != (len(codes), len(vctl)) or len(vctl) < 3:
+            raise FitError(f"ring: need {len(codes)} codes at three or more controls, "
+                           f"got {f_hz.shape}")
         if np.any(f_hz <= 0):
             raise FitError("ring: a frequency is not positive")
         self.vctl = vctl
-        self.table = f_hz
+        self.codes = codes
+        self.table = np.full((CODES, len(vctl)), np.nan)
+        self.table[codes] = f_hz
         self.v_low, self.v_high = float(vctl.min()), float(vctl.max())
         self.v_mid = 0.5 * (self.v_low + self.v_high)
-        self.coef = np.zeros((CODES, 4))
-        for code in range(CODES):
+        # codes not measured stay NaN, and _poly refuses them
+        self.coef = np.full((CODES, 4), np.nan)
+        for code in codes:
             self.coef[code] = self._fit_band(code)
-        self.f_low = np.array([self._poly(c, self.v_low) for c in range(CODES)])
-        self.f_high = np.array([self._poly(c, self.v_high) for c in range(CODES)])
-        self.s_low = np.array([self._dpoly(c, self.v_low) for c in range(CODES)])
-        self.s_high = np.array([self._dpoly(c, self.v_high) for c in range(CODES)])
+        every = range(CODES)
+        self.f_low = np.array([self._poly(c, self.v_low, True) for c in every])
+        self.f_high = np.array([self._poly(c, self.v_high, True) for c in every])
+        self.s_low = np.array([self._dpoly(c, self.v_low, True) for c in every])
+        self.s_high = np.array([self._dpoly(c, self.v_high, True) for c in every])
 
     def _fit_band(self, code):
         x = self.vctl - self.v_mid
@@ -124,12 +133,16 @@ class Ring:
                 return np.pad(coef, (0, 4 - len(coef)))
         raise FitError(f"ring: code {code}: no rising curve fits f = {np.round(y / 1e6, 1).tolist()} MHz")
 
-    def _poly(self, code, v):
+    def _poly(self, code, v, nan_ok=False):
+        if not nan_ok and np.isnan(self.coef[code, 0]):
+            raise FitError(f"ring: code {code} was not measured")
         c0, c1, c2, c3 = self.coef[code]
         x = v - self.v_mid
         return c0 + x * (c1 + x * (c2 + x * c3))
 
-    def _dpoly(self, code, v):
+    def _dpoly(self, code, v, nan_ok=False):
+        if not nan_ok and np.isnan(self.coef[code, 0]):
+            raise FitError(f"ring: code {code} was not measured")
         _, c1, c2, c3 = self.coef[code]
         x = v - self.v_mid
         return c1 + x * (2 * c2 + x * 3 * c3)
@@ -144,6 +157,8 @@ class Ring:
 
     def slope(self, code, v):
         """Local df/dvctl, Hz/V."""
+        if np.isnan(self.coef[code, 0]):
+            raise FitError(f"ring: code {code} was not measured")
         if v < self.v_low:
             return float(self.s_low[code])
         if v > self.v_high:
@@ -407,18 +422,22 @@ class Noise:
 RING_F = re.compile(r"^f_(\d)p(\d+)_mhz$")
 
 
-def read_ring(folder):
-    """The ring's bands from ring_table.csv (f_*_mhz columns, one row a code)."""
+def read_ring(folder, partial=False):
+    """The ring's bands from ring_table.csv (f_*_mhz columns, one row a code); partial takes a
+    table of some codes, whose other bands then refuse every question."""
     columns = read_columns(folder, "ring_table.csv", ("code",))
     f_columns = sorted((int(m.group(1)) + float("0." + m.group(2)), name)
                        for name in columns if (m := RING_F.match(name)))
     if len(f_columns) < 3:
         raise FitError("ring_table.csv: fewer than three f_*_mhz columns")
     order = np.argsort(columns["code"])
-    if not np.array_equal(columns["code"][order], np.arange(CODES)):
+    codes = columns["code"][order]
+    if not partial and not np.array_equal(codes, np.arange(CODES)):
         raise FitError(f"ring_table.csv: codes are not 0 to {CODES - 1}, once each")
+    if np.any(codes != np.round(codes)):
+        raise FitError("ring_table.csv: a code is not a whole number")
     table = np.array([columns[name][order] for _, name in f_columns]).T * 1e6
-    return Ring([v for v, _ in f_columns], table)
+    return Ring([v for v, _ in f_columns], table, codes.astype(int).tolist())
 
 
 def read_corner(folder):
@@ -432,8 +451,8 @@ class Fit:
         self.folder = folder
 
     @classmethod
-    def from_folder(cls, folder):
-        ring = read_ring(folder)
+    def from_folder(cls, folder, partial_ring=False):
+        ring = read_ring(folder, partial_ring)
         pump = Pump(read_columns(folder, "pump_table.csv", ("vctl_v", "itrim", "i_up_ua", "i_dn_ua")),
                     read_columns(folder, "pump_charge.csv",
                                  ("itrim", "vctl_v", "phase_err_ps", "charge_fc")))

@@ -364,23 +364,5 @@ class PresetRounds(unittest.TestCase):
             ld.settle_preset("/nonexistent", [], 1.8, 1.2e9, table, [38, 39, 40], rounds=1)
 
 
-class RingChunks(unittest.TestCase):
-    def test_merge_in_code_order(self):
-        with tempfile.TemporaryDirectory() as d:
-            head = "code,f_0p9_mhz\n"
-            for name, rows in (("b", "9,1100\n8,1090\n"), ("a", "1,500\n0,490\n")):
-                os.makedirs(os.path.join(d, name))
-                with open(os.path.join(d, name, "ring_table.csv"), "w") as fh:
-                    fh.write(head + rows)
-            out = os.path.join(d, "ring_table.csv")
-            loop.merge_tables([os.path.join(d, "b"), os.path.join(d, "a")], out)
-            with open(out) as fh:
-                self.assertEqual(fh.read(), head + "0,490\n1,500\n8,1090\n9,1100\n")
-            with open(os.path.join(d, "a", "ring_table.csv"), "w") as fh:
-                fh.write("code,f_0p7_mhz\n0,480\n")
-            with self.assertRaises(ld.BenchError):
-                loop.merge_tables([os.path.join(d, "b"), os.path.join(d, "a")], out)
-
-
 if __name__ == "__main__":
     unittest.main()

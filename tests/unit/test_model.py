@@ -100,6 +100,34 @@ class RingFit(Tables):
         v = self.fit.ring.vctl_for(38, 1.0e9)
         self.assertAlmostEqual(ring_f(38, v) / 1.0e9, 1.0, places=7)
 
+    def test_partial_table(self):
+        codes = (37, 38, 39)
+        table = [[ring_f(c, v) for v in CONTROLS] for c in codes]
+        ring = fit.Ring(CONTROLS, table, codes)
+        self.assertAlmostEqual(ring.f(38, 0.95) / self.fit.ring.f(38, 0.95), 1.0, places=9)
+        self.assertAlmostEqual(ring.slope(39, 1.4) / self.fit.ring.slope(39, 1.4), 1.0, places=6)
+        for ask in (lambda: ring.f(10, 0.9), lambda: ring.slope(40, 1.4),
+                    lambda: ring.vctl_for(36, 1.0e9)):
+            with self.assertRaises(fit.FitError):
+                ask()
+        with self.assertRaises(fit.FitError):
+            fit.Ring(CONTROLS, table, (37, 37, 39))
+        with self.assertRaises(fit.FitError):
+            fit.Ring(CONTROLS, table, (37, 38))
+
+    def test_partial_file_only_when_asked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_tables(folder)
+            path = os.path.join(folder, "ring_table.csv")
+            with open(path) as handle:
+                lines = handle.readlines()
+            with open(path, "w") as handle:
+                handle.writelines([lines[0]] + lines[38:41])
+            with self.assertRaises(fit.FitError):
+                fit.Fit.from_folder(folder)
+            self.assertEqual(fit.Fit.from_folder(folder, partial_ring=True).ring.codes,
+                             [37, 38, 39])
+
     def test_pump_gain_and_delays(self):
         self.assertAlmostEqual(self.fit.pump.gain(0.9, 8) * 1e6, 100.0, places=3)
         self.assertAlmostEqual(self.fit.pump.gain(0.9, 0) * 1e6, 50.0, places=3)

@@ -1,0 +1,54 @@
+# CI's wall time: 45 minutes at most, 30 the aim
+
+## 1. Target and measure
+
+Issue 'Logic, model and corners' allows CI at most 45 minutes on a clean clone and aims at 30.
+The measure is the wall time that `.ci/run` prints on its last line, in a clean clone with an
+empty HOME on this machine (8 cores, 24 GB). CI itself stops a run at 120 minutes.
+
+## 2. Where the time went
+
+The clean-clone run of 20 Dec 2026 (commit 06f02a1) did not end within CI's 120 minutes. Each
+bench was then run alone at tt on 21 Dec 2026 from 03:04 UTC, all six side by side, with
+`/usr/bin/time` around `signoff sim`; CPU time counts every ngspice process of the bench. The
+following table gives those runs and what CI runs of each bench.
+
+| bench | CPU time at tt | runs in CI | what costs most |
+|---|---|---|---|
+| ring | 21.5 min | 3 corners | the 64-code table, 320 code windows at a 14 ps maximum step |
+| model | 35.5 min | 3 corners | the same ring table again (56 % of its ngspice time), the noise run (23 %) |
+| loop | 51.7 min | 3 corners | a third 64-code ring table (for the step comparison's fit), the 3 us settling run |
+| spur | about 15 min a run | 13 (tt and 10 samples, ss, ff) | three lock runs of 2 us at a 16 ps step |
+| quad | 3.2 to 3.3 min a run | 52 (4 points at 3 corners, 40 samples) | 392 ns at a 10 ps step on about 275 transistors |
+| logic | 0.7 min | 1 | |
+
+The planted faults run again after every other check, each on a quarter of the cores:
+`cp_trim_fixed_one` reran the model at three corners (about 105 CPU minutes),
+`cp_park_switch_phase` the spur at three, `qdet_xnor_wrong_pin` quad's 12 nominal points. In all
+about 1000 CPU minutes, or two hours on 8 cores.
+
+## 3. Attempts
+
+### Attempt 1 (20 Dec 2026)
+
+Four ngspice processes in the model bench, the spur decks cut to the two vectors that the measure
+reads (doc/failures/spur-memory.md), bench time-outs raised. The clean-clone run took over 120
+minutes.
+
+### Attempt 2 (21 Dec 2026)
+
+Each change keeps what the benches measure; where a figure moves, the run that moved it is named.
+
+| change | saving |
+|---|---|
+| loop: the step comparison's model takes the band curves of run (a), codes c-1 to c+1, in place of its own 64-code table | about 20 CPU min a corner |
+| ring and model benches run the same ring table decks, and the model and loop benches the same pump, filter and delay decks: a deck is run once in a sign-off run and its outputs copied to the other bench (`benchenv.ngspice`, share) | about 20 CPU min a corner for the model, 3 to 5 for the loop |
+| the ib step run only in the ring bench, which prints `dfdib_pct_pct` | about 1 CPU min a ring call elsewhere |
+| `cp_trim_fixed_one` caught by the project row `pump_trim_law` at tt in place of `bandwidth_low` at three corners | about 70 CPU min in the fault phase |
+| KLU through `[spice] options` | 11 % on a quad deck, 14 % on a spur lock deck, none on a ring deck |
+| quad: the detector's filters start at mid-supply and the first decision comes at 50 ns, not 99 ns; duty pre-runs of 12 ns, not 20 | 15 % of each quad run |
+| spur: the lock runs start 5 mV off lock and stop at 1.6 us (doc/attempts/spur-bench-time.md) | a fifth of each lock run |
+| loop: the settling run (a) stops at 2 us, not 3 | a third of run (a) |
+
+A 20 ps step for quad (30 % less time) was tried on four points and not kept: it moved the trim
+code by up to two and the trimmed error by up to 0.54 deg at ff.
