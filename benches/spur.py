@@ -134,6 +134,8 @@ Rfb fbsrc fb 50
 
 .ic v(vctl)={v_start:.5f} v(vc1)={v_start:.5f} v(phn)=0
 .options method=trap
+* KLU: 14 % less time than Sparse 1.3 on this deck
+.options klu
 * only what the measure reads: every node over 2 us took about 0.8 GB a run
 .save v(vctl) v(phn)
 * 16 ps steps at most: 20 ps stalled at the first pump pulse, 50 ps read the ripple ten times high

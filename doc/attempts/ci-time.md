@@ -45,7 +45,7 @@ Each change keeps what the benches measure; where a figure moves, the run that m
 | ring and model benches run the same ring table decks, and the model and loop benches the same pump, filter and delay decks: a deck is run once in a sign-off run and its outputs copied to the other bench (`benchenv.ngspice`, share) | about 20 CPU min a corner for the model, 3 to 5 for the loop |
 | the ib step run only in the ring bench, which prints `dfdib_pct_pct` | about 1 CPU min a ring call elsewhere |
 | `cp_trim_fixed_one` caught by the project row `pump_trim_law` at tt in place of `bandwidth_low` at three corners | about 70 CPU min in the fault phase |
-| KLU through `[spice] options` | 11 % on a quad deck, 14 % on a spur lock deck, none on a ring deck |
+| KLU in the quad and spur decks (`.options klu`; the loop decks had it already) | 11 % on a quad deck, 14 % on a spur lock deck; a ring deck gained nothing |
 | quad: the detector's filters start at mid-supply and the first decision comes at 50 ns, not 99 ns; duty pre-runs of 12 ns, not 20 | 15 % of each quad run |
 | spur: the lock runs start 5 mV off lock and stop at 1.6 us (doc/attempts/spur-bench-time.md) | a fifth of each lock run |
 | loop: the settling run (a) stops at 2 us, not 3 | a third of run (a) |

@@ -18,7 +18,7 @@ measured: the same lock points, run length, time step and ripple window.
 | the three lock points run as three processes at once, not two | the bench takes one lock run's time instead of two |
 | the ring bench runs each of the three codes as its own process | 26 s instead of 35 s for the band's table (tt) |
 | KLU for the lock decks (tried on a 0.4 us scratch run at tt, not kept) | 51 s against 47 s without it |
-| KLU again, the two runs side by side on 21 Dec 2026 (0.4 us scratch run at tt), kept through `[spice] options` | 43.4 s against 50.7 s of CPU time |
+| KLU again, the two runs side by side on 21 Dec 2026 (0.4 us scratch run at tt), kept as `.options klu` in the deck | 43.4 s against 50.7 s of CPU time |
 | the lock runs start 5 mV off lock, not 20 mV, and stop at 1.6 us, not 2 us | a fifth less per lock run |
 
 ## 3. Result
@@ -33,8 +33,9 @@ without changing the figure: the ripple of the last 10 reference periods still f
 ## 4. Later change (21 Dec 2026)
 
 The first timing of KLU above ran beside other loads; run side by side with the same load, KLU
-took 14 % less CPU time on the lock deck and 11 % less on a quad deck, with the same figures, and
-every bench now gets it from signoff's header. The fref ripple falls with the loop's phase error,
+took 14 % less CPU time on the lock deck and 11 % less on a quad deck, with the same figures; both
+decks now set it (not signoff's header: the model's noise run fails under KLU,
+doc/failures/model-noise-klu.md). The fref ripple falls with the loop's phase error,
 by about half each 0.2 us at tt, so a start 5 mV off lock reaches by 1.6 us the ripple that a
 start 20 mV off reached by 2 us. The bench still starts off lock, and a dead pump still leaves the
 control and the feedback phase off. `signoff sim ... spur --samples 0` at 03:45 UTC: -87.75 dBc at
