@@ -177,10 +177,11 @@ The following table lists the findings in the order of the reviews.
        trim, faults on short benches, and the specification's two-run loop if the transistor
        settle passes 30 minutes a corner.
      - CI's wall time and each bench's time in the results of the README.
-     - Open. The benches take ring 4.7 to 6.8, spur 5.6 at tt, model 7.7 to 9.9 and loop 14.0 to
-       15.5 minutes a corner, and CI's whole run needs about 80 minutes on 8 cores by estimate (the
-       clean-clone run of 23:12 UTC, stopped after 43 minutes with the ring, the model and 32 of 52
-       quad runs done), over its aim of 30 minutes (``bench_time``).
+     - Open. The ring sweep now runs once a corner for the ring and model benches (shared runs)
+       and not at all in the loop bench, and the pump fault runs the model at tt alone. Inside CI
+       the benches take ring 16.5 to 18.7, model 17.3 to 18.9 and loop 25.3 to 29.8 minutes a
+       corner, spur 12 to 16 and quad 2.1 to 10.7 a run; CI's clean-clone run takes 101 minutes
+       (21 Dec 2026, 04:49 UTC), over its aim of 30 (``bench_time``, doc/attempts/ci-time.md).
    * - R14, a half-period delay misstates a charge-pump loop's margin
      - The e^(−sT/2) rule gives 49 to 52° at ss, where the impulse-invariant sampled loop gives
        63 to 66° for the same gain, so ``phase_margin`` (55°) would read missed.
@@ -295,11 +296,12 @@ The following table lists the findings in the order of the reviews.
      - Start off lock (a phase or control offset), require the loop to pull in, and run at lock
        controls of 0.5, 0.9 and 1.3 V.
      - The spur rows, and a dead pump that must fail the bench.
-     - Fixed. The spur bench starts 20 mV off lock at lock controls of 0.5, 0.9 and 1.3 V and needs
-       the loop to pull in: −87.18, −78.72 and −87.42 dBc at tt, ss and ff (spur bench, tt 20:29
-       UTC, ss 18:48 UTC, ff 18:29 UTC). The planted fault ``cp_park_switch_phase`` (park switches
-       on the wrong phase, a dead pump) must fail ``ref_spur``; a scratch run at tt gave 0 dBc,
-       missed (18:06 UTC).
+     - Fixed. The spur bench starts off lock (5 mV of control since 21 Dec 2026, 20 mV before) at
+       lock controls of 0.5, 0.9 and 1.3 V and needs the loop to pull in: −87.75, −83.64 and
+       −86.99 dBc at tt, ss and ff, every lock point pulled in, and −84.63 dBc at worst over ten
+       samples at tt (clean-clone CI run of 21 Dec 2026 from 04:49 UTC). The planted fault
+       ``cp_park_switch_phase`` (park switches on the wrong phase, a dead pump) must fail
+       ``ref_spur``; it gives 0 dBc, missed, at tt, ss and ff (CI run of 21 Dec 2026).
    * - D8, the ring's netlist is written by a script
      - The specification asks for hand-written SPICE, and a schematic writer hides the devices
        from review.
@@ -345,7 +347,8 @@ The following table lists the findings in the order of the reviews.
      - ib from lq_bias, and the clock through the ring's output stage.
      - Quad rows.
      - Fixed. The quad bench takes ib from lq_bias and its clock through a copy of the ring's output
-       stage; ``quad_trimmed`` is met at tt, ss and ff (quad bench, CI run of 23:12 UTC).
+       stage; ``quad_trimmed`` is met at tt, ss and ff, 0.38, 1.07 and 0.36 deg at worst (CI run
+       of 21 Dec 2026, 04:49 UTC).
    * - D13, the loop runs with the prescaler stopped
      - The lock detector counts prescaled edges while locked, so the prescaler acts during the
        run, and its load and power are missing.
@@ -377,10 +380,10 @@ The following table lists the findings in the order of the reviews.
      - A preset that settles within 1 µs (D11), a loop bench under 20 minutes a corner, and the
        two-run method if a corner's transistor settle still passes 30 minutes.
      - CI's wall time in the README.
-     - Open. The loop serves by the specification's two runs at 14.0 to 15.5 minutes a corner, and
-       CI's whole run needs about 80 minutes on 8 cores by estimate (the clean-clone run of 23:12 UTC,
-       stopped after 43 minutes with the ring, the model and 32 of 52 quad runs done) against its
-       aim of 30 (``bench_time``).
+     - Open. The loop serves by the specification's two runs (25 to 30 minutes a corner inside
+       CI). CI's clean-clone run takes 6053 s, 101 minutes (21 Dec 2026, 04:49 UTC, commit
+       f5ce124), against the issue's 45 and the aim of 30; the run before the cuts of
+       doc/attempts/ci-time.md did not end within 120 (``bench_time``).
    * - D17, the transistor loop's gain is about 0.7 of the chord κ's
      - The loop bench's response to a 1 ns step at N = 12 fits a linear loop built from the
        pump's 100.7 µA, R, C1, C2 and the ring bench's 0.7 to 1.1 V chord κ only with κ scaled by

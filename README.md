@@ -23,8 +23,9 @@ Every locked row of the specification and the project's own rows, with the limit
 each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devices, high R and C;
 ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
 and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
-are named in the last column: "CI" is the clean-clone run of `.ci/run` started on 20 Dec 2026 at
-23:12 UTC (commit e3e41dd), and the times are the `signoff sim` runs of the same cells on that day.
+are named in the last column: "CI" is the clean-clone run of `.ci/run` with an empty HOME started
+on 21 Dec 2026 at 04:49 UTC (commit f5ce124); other times are `signoff sim` runs of the same
+cells.
 
 | row | figure | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|---|
@@ -34,53 +35,53 @@ are named in the last column: "CI" is the clean-clone run of `.ci/run` started o
 | step_ratio | ring.step_ratio | <= 2.2 | 2.017 | 2.040 | 2.127 | met | CI |
 | ring_duty | ring.duty_err_pct | <= 5 % | 2.307 | 1.473 | 2.064 | met | CI |
 | hold_margin (project) | ring.hold_margin_pct | >= 0 % | -0.61 | -1.33 | -1.98 | missed (pending) | CI |
-| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI (tt, ss); model bench at ff, 21:54 and 23:50 (the same figures) |
-| phase_margin | model.pm_min_deg | >= 55 deg | 66.87 | 65.79 | 66.04 | met | as above |
-| jitter | model.jitter_ps | <= 14 ps | 8.36 | 5.91 | 10.95 | met | as above |
-| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.839 to 0.932 | 0.738 to 0.924 | 0.830 to 0.975 | met | as above |
-| lock_time | model.lock_us | <= 20 us | 13.34 | 13.70 | 13.32 | met | as above |
-| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.362 | 1.053 | 0.716 | met | CI |
-| quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 2.511 | - | - | met (tt only) | quad with samples, 20:17 |
-| duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.937 | 0.375 | met | CI |
-| duty_mismatch | same, 10 samples at tt | <= 2 % | 0.83 | - | - | met (tt only) | quad with samples, 20:17 |
-| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.18 | -78.72 | -87.42 | met | spur bench: tt 20:29 and 21 Dec 00:22, ss 18:48, ff 18:29 |
-| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -84.56 | - | - | met (tt only) | spur with samples, 21 Dec 00:22 |
-| loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 3.62 | 5.96 | 0.86 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
-| loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
-| model_agreement | loop.step_err_pct | <= 20 % | 7.29 | 9.02 | 9.02 | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
-| power | loop.power_mw (tt only) | <= 18 mW | 9.48 | - | - | met | loop bench: tt 22:14, ss 22:30, ff 22:47 |
-| logic_bench / logic_reset | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | - | - | met (no corner bears on them) | logic bench, 21:53 |
+| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI |
+| phase_margin | model.pm_min_deg | >= 55 deg | 66.87 | 65.79 | 66.04 | met | CI |
+| jitter | model.jitter_ps | <= 14 ps | 8.36 | 5.91 | 10.95 | met | CI |
+| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.839 to 0.932 | 0.738 to 0.924 | 0.830 to 0.975 | met | CI |
+| lock_time | model.lock_us | <= 20 us | 13.34 | 13.70 | 13.32 | met | CI |
+| pump_trim_law (project) | model.pump_trim_ratio (tt only) | 2.59 to 3.16 | 2.807 | (2.785) | (2.821) | met | CI |
+| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met | CI |
+| quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 2.473 | - | - | met (tt only) | CI |
+| duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
+| duty_mismatch | same, 10 samples at tt | <= 2 % | 0.83 | - | - | met (tt only) | CI |
+| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.75 | -83.64 | -86.99 | met | CI |
+| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -84.63 | - | - | met (tt only) | CI |
+| loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 2.73 | 12.32 | 0.75 | met | CI |
+| loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | CI |
+| model_agreement | loop.step_err_pct | <= 20 % | 9.08 | 9.14 | 10.52 | met | CI |
+| power | loop.power_mw (tt only) | <= 18 mW | 9.48 | - | - | met | CI |
+| logic_bench / logic_reset | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | - | - | met (no corner bears on them) | CI |
 | flow_route / _setup / _hold | flow.* | 0 / >= 0 / >= 0 | - | - | - | not built (pending) | - |
 
 The stretch rows are printed and gate nothing. Jitter against 10 ps is met at tt and ss and missed
 at ff (10.95 ps); quadrature after trim against 1.5 deg is met at every corner on nominal
-devices and missed under mismatch (2.51 deg, sample 10, 45 % input at 600 MHz).
+devices and missed under mismatch (2.47 deg, sample 10, 45 % input at 600 MHz).
 
 ### The transistor loop (bench `loop`)
 
 The whole transistor settle of the loop took 27 to 41 minutes a corner, so CI runs the
 specification's two runs at every corner, each from the preset that band search and park leave
 (code, control and itrim found on the ring parked in the loop's context), with the prescaler
-running and a maximum time step of 16 ps. The settling run has the transistor PFD, pump, filter
-and bias with a behavioural ring and dividers fitted to that corner's benches; the ten-cycle run
-is every block on transistors started in lock; the step run is the transistor loop's response to
-the 1 ns step over 0.5 us against the model's from the same preset. The table gives the figures of
-the loop bench runs of 20 Dec 2026 (tt 22:14, ss 22:30, ff 22:47 UTC).
+running and a maximum time step of 16 ps. The settling run (2 us from release) has the transistor
+PFD, pump, filter and bias with a behavioural ring and dividers fitted to that corner's benches;
+the ten-cycle run is every block on transistors started in lock; the step run is the transistor
+loop's response to the 1 ns step over 0.5 us against the model's from the same preset, whose ring
+is the band's curve from the settling run's ring table (codes c-1 to c+1). The table gives the
+figures of the CI run; the bench times are its own, inside CI with the other benches.
 
 | corner | preset code, vctl, itrim | phase error, last 20 cycles | settled after | count, sign | power | step error (model) | bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 39, 0.865 V, 10 | 3.62 ps | 0.595 us | 1, 1 | 9.48 mW | 7.29 % | 14.5 min |
-| ss | 59, 0.921 V, 15 | 5.96 ps | 0.755 us | 1, 1 | 8.07 mW | 9.02 % | 14.0 min |
-| ff | 22, 0.938 V, 5 | 0.86 ps | 0.575 us | 1, 1 | 11.26 mW | 9.02 % | 15.5 min |
+| tt | 39, 0.865 V, 10 | 2.73 ps | 0.595 us | 1, 1 | 9.48 mW | 9.08 % | 26.1 min |
+| ss | 59, 0.921 V, 15 | 12.32 ps | 0.755 us | 1, 1 | 8.07 mW | 9.14 % | 25.3 min |
+| ff | 22, 0.938 V, 5 | 0.75 ps | 0.575 us | 1, 1 | 11.26 mW | 10.52 % | 29.8 min |
 
-Those runs set the preset's itrim from the band's count at vpark. The commit that follows them
-normalises it by the target count, as the logic now does (design review B4). The loop bench at tt
-was run again on the final commit in a clean clone with an empty HOME (21 Dec 2026, 00:47 UTC,
-14.8 min): the same itrim (10) and the same figures to the last digit. ss and ff were not run
-again.
-The model is given the ring's start-up creep, measured on a separate run of the ring alone at the
-preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it the step error is 29.4,
-66.4 and 29.3 % (doc/attempts/loop-model-agreement.md).
+The settling run ended at 3 us until 21 Dec 2026 (3.62, 5.96 and 0.86 ps at tt, ss and ff, loop
+bench runs of 20 Dec 2026, 22:14 to 22:47 UTC); at 2 us ss is less settled and still within the
+row by a factor of four. The model is given the ring's start-up creep, measured on a separate run
+of the ring alone at the preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it
+the step error is 37.1, 72.9 and 33.7 % (`step_err_static_pct`, CI run;
+doc/attempts/loop-model-agreement.md).
 
 The whole transistor settle is `make loop-settle CORNER=..`. It was started at tt, ss and ff on
 20 Dec 2026 at 23:24 UTC and stopped unfinished at 23:42 UTC to leave the machine to the CI run;
@@ -90,13 +91,15 @@ it has no result on these cells yet.
 
 The model's figures are taken over the ratios 12 to 24 with the band and itrim that the search
 chooses. The jitter on I at 600 MHz (10 kHz to 25 MHz) is an estimate from simulated
-sensitivities and device noise; the table gives it by source.
+sensitivities and device noise; the table gives it by source. The pump's trim law
+(`pump_trim_ratio`, gain at itrim 15 over itrim 0, design 23/8 = 2.875) is 2.807, 2.785 and 2.821
+at tt, ss and ff; its row is judged at tt.
 
 | corner | bandwidth | margin | jitter: all, ring, bias, pump, R, reference and dividers | lock control | lock time | drift case | run |
 |---|---|---|---|---|---|---|---|
 | tt | 3.234 to 3.360 MHz | 66.87 deg | 8.36, 7.86, 2.74, 0.60, 0.36, 0.10 ps | 0.839 to 0.932 V | 13.34 us | lock lost by 21 mV | CI |
 | ss | 3.282 to 3.527 MHz | 65.79 deg | 5.91, 5.73, 1.32, 0.56, 0.32, 0.13 ps | 0.738 to 0.924 V | 13.70 us | held, 0.108 V to spare | CI |
-| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | model bench, 21:54 and 23:50 |
+| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | CI |
 
 ### Planted faults
 
@@ -105,36 +108,41 @@ the table gives the row it must fail and the run that showed it failing.
 
 | fault | slip | row | figure with the fault | run |
 |---|---|---|---|---|
-| qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 5.99 to 7.57 deg at tt | quad bench on a patched copy, 20 Dec 2026, 23:50 UTC |
-| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | bandwidth_low | 1.891 MHz at tt | model bench on a patched copy, 20:53 UTC |
-| cp_park_switch_phase | lq_cp's series park switches on the wrong phase (a dead pump) | ref_spur | 0 dBc at tt (no pull-in) | spur bench on a patched copy, 18:06 UTC, before lq_cp's lvt switches |
-| logic_count_threshold_one | loss of lock on a count off by one, not two | logic_bench | 1 failure | logic bench on a patched copy, 23:50 UTC |
+| qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 3.50 to 9.92 deg over the 12 points, every one outside | CI |
+| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | pump_trim_law (project, tt) | 10.18 against 2.59 to 3.16 | CI |
+| cp_park_switch_phase | lq_cp's series park switches on the wrong phase (a dead pump) | ref_spur | 0 dBc at tt, ss and ff (no pull-in) | CI |
+| logic_count_threshold_one | loss of lock on a count off by one, not two | logic_bench | 1 failure | CI |
+
+`cp_trim_fixed_one` failed `bandwidth_low` before (1.891 MHz at tt, model bench on a patched copy,
+20 Dec 2026, 20:53 UTC); it now fails the project's row on the pump's trim law at tt, so that CI
+runs the model once for it and not at three corners.
 
 The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
-The table gives each bench's time a corner, alone on the machine or beside the other helpers'
-runs, against the plan's budget.
+The table gives each bench's time a corner inside the CI run of 21 Dec 2026 from 04:49 UTC, where
+every bench shares the 8 cores with the others, against the budgets of the issue and the plan.
 
-| bench | time a corner | budget |
+| bench | time a corner inside CI | budget |
 |---|---|---|
-| ring | 4.7 to 6.8 min alone; 24 to 29 min inside CI | 6 min (issue) |
-| model | 7.7 to 9.9 min; 34 min inside CI | 8 min |
-| loop | 14.0 to 15.5 min | 15 min (issue), 20 min (plan) |
-| spur | 5.6 min at tt; 21 min for tt and its ten samples on 8 cores | 3 min |
-| quad | 5.2 to 5.9 min for the four cases | 2 min |
-| logic | 0.5 min | 2 min |
+| ring | 16.5 to 18.7 min | 6 min (issue), 4 min (plan) |
+| model | 17.3 to 18.9 min, the ring table shared with the ring bench | 8 min |
+| loop | 25.3 to 29.8 min | 15 min (issue), 20 min (plan) |
+| spur | 12 to 16 min a run (13 runs) | 3 min |
+| quad | 2.1 to 10.7 min a run (52 runs) | 2 min for the four cases |
+| logic | 2.0 min | 2 min |
 
-CI's wall time is not met. The clean-clone run of 20 Dec 2026, started at 23:12 UTC with an empty
-HOME, had finished the ring and the model at every corner and 32 of the 52 quad runs after 43
-minutes, when it was stopped; the spur, loop and fault runs had not started. Its CPU work adds up
-to about 10 CPU-hours, about 80 minutes on the 8 cores at best, against the aim of 30 minutes and
-the 45 that the issue allowed (pending row `bench_time`). The figures of the completed parts
-equal the `signoff sim` runs of the same cells. Runs made after it, with the three loops beside the
-ten spur samples, used up the machine's 23 GB and lost two loop runs to the kernel's
-out-of-memory killer; the spur bench's decks now keep only the two vectors they read
-(doc/failures/spur-memory.md).
+CI's wall time is 6053 s (101 minutes) in a clean clone with an empty HOME (started 04:49 UTC,
+commit f5ce124; user CPU time 659 minutes, so about 82 minutes at best on 8 cores): over the 45
+minutes that the issue allows and the aim of 30, and under CI's own limit of 120. Three runs of
+the whole transistor settle were on the machine beside it at the lowest priority, from 04:53 to
+06:25 UTC. `signoff run` took 4904 s for the rows and 1134 s for the four planted faults, which
+run after the rows on two cores each. The previous clean-clone run (20 Dec 2026, commit 06f02a1)
+did not end within 120 minutes. The cuts between the two (shared runs of the same deck between
+benches, the loop's fit on its own band curves, the pump fault on a row at tt, KLU in the quad and
+spur decks, a shorter quad trim schedule, the spur's start 5 mV off lock and a 2 us settling run)
+and the costs that remain are in doc/attempts/ci-time.md (pending row `bench_time`).
 
 ### Open items
 

@@ -52,3 +52,30 @@ Each change keeps what the benches measure; where a figure moves, the run that m
 
 A 20 ps step for quad (30 % less time) was tried on four points and not kept: it moved the trim
 code by up to two and the trimmed error by up to 0.54 deg at ff.
+
+The clean-clone run of 21 Dec 2026 from 04:49 UTC (commit f5ce124, empty HOME) passed in 6053 s
+(101 minutes), with 659 minutes of user CPU time; three runs of the whole transistor settle were
+on the machine beside it at the lowest priority for most of it. The first try of this attempt
+(04:06 UTC, commit d5f65f8) set KLU for every deck through `[spice] options` and lost the model
+bench at every corner (doc/failures/model-noise-klu.md); it was stopped after 42 minutes.
+
+| part of the run | time |
+|---|---|
+| unit tests | under 1 min |
+| `signoff run`, rows | 4904 s |
+| `signoff run`, the four planted faults | 1134 s |
+
+The rows' part ends with the three loop benches: signoff starts the runs in the order of the
+locked rows (ring, model, quad, spur, loop), so the loops start after 55 minutes and take 25 to
+30 minutes each, with the machine half idle at the end. The faults' part ends with quad's twelve
+points of `qdet_xnor_wrong_pin`, two at a time.
+
+## 4. Why the target is still missed
+
+The work left is about 660 CPU minutes: 82 minutes on 8 cores at best. Quad's 52 runs (the
+locked mismatch rows' 40 samples among them) and spur's 13 runs are each about a fifth of it, the
+three loops and the ring with the model the rest. Meeting 45 minutes needs about half the work
+gone, or the loop started first; no cut that keeps what the benches measure was found for that
+in this attempt. Left for a third attempt: the ring table's four measured cycles a code cut to
+three, the spur's band search shared between a sample's runs, and the loop's step run (the chain
+that ends the rows' part) shortened.
