@@ -79,3 +79,9 @@ gone, or the loop started first; no cut that keeps what the benches measure was 
 in this attempt. Left for a third attempt: the ring table's four measured cycles a code cut to
 three, the spur's band search shared between a sample's runs, and the loop's step run (the chain
 that ends the rows' part) shortened.
+
+One of those was tried outside CI for the third attempt and not committed: the ring bench at tt
+with three measured cycles a code in place of four (`signoff sim ... ring --corner tt` on a copy,
+21 Dec 2026, 06:40 UTC) gave step_ratio 2.033 (2.017 with four), overlap 1.941 (1.983), f_high
+1774 MHz (1775), hold_margin -0.608 % (-0.606) and 894 s of CPU time at a load of about 7 (the
+run with four took 1288 s at a load of 25 to 40, so the two times are not a like comparison).
