@@ -372,7 +372,9 @@ The following table lists the findings in the order of the reviews.
      - high
      - A locked row ``loop_lock_typical`` at tt alone, beside ``loop_lock``.
      - That row, met.
-     - Fixed. ``loop_lock_typical`` is met at tt with 3.62 ps (loop bench, 22:14 to 23:03 UTC).
+     - Fixed. ``loop_lock_typical`` is met at tt with 2.73 ps on the settling run (CI run of 21 Dec
+       2026, 04:49 UTC). The whole transistor settle (``make loop-settle``, 06:27 UTC) gives 66.2 ps
+       at tt after 1.5 µs, draining the ring's creep (``ring_creep``).
    * - D16, CI takes about 50 minutes against its aim of 30
      - The three loops run after the other benches at about 30 minutes each, and spur's ten
        samples take 45 CPU-minutes.

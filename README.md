@@ -83,9 +83,23 @@ of the ring alone at the preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and
 the step error is 37.1, 72.9 and 33.7 % (`step_err_static_pct`, CI run;
 doc/attempts/loop-model-agreement.md).
 
-The whole transistor settle is `make loop-settle CORNER=..`. It was started at tt, ss and ff on
-20 Dec 2026 at 23:24 UTC and stopped unfinished at 23:42 UTC to leave the machine to the CI run;
-it has no result on these cells yet.
+The whole transistor settle is `make loop-settle CORNER=..`: every block on transistors from the
+same preset with the 1 ns step, 1.5 us from release. It ran at tt, ss and ff on 21 Dec 2026 from
+06:27 UTC (commit f5ce124, three runs side by side, the CI run ending beside them); the table gives
+its figures against `loop_lock`'s 50 ps, which CI judges on the settling run above.
+
+| corner | phase error, last 20 cycles | settled after | vctl, preset to end | power | time |
+|---|---|---|---|---|---|
+| tt | 66.2 ps, missed | 1.22 us | 0.865 to 0.825 V | 9.45 mW | 32.2 min |
+| ss | 273.3 ps, missed | not within 1.5 us | 0.921 to 0.822 V | 8.02 mW | 29.6 min |
+| ff | 10.4 ps, met | 0.78 us | 0.938 to 0.916 V | 11.24 mW | 34.3 min |
+
+On transistors the step swings to -456 ps at tt and -827 ps at ss within 0.35 us and drains with
+a time constant of about 0.4 us, to -28 ps and -154 ps at 1.5 us: the ring alone creeps 0.42 and
+0.85 % faster after it starts (`ring_creep`), and the loop must walk the control down 40 and 100 mV
+to hold it, where the behavioural ring of the settling run holds its frequency. The same runs of
+20 Dec 2026 (23:24 UTC) were stopped unfinished, and three more started at the lowest priority
+beside the CI run (04:53 UTC) timed out at 90 minutes.
 
 ### The model (bench `model`)
 
