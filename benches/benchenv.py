@@ -177,8 +177,9 @@ def ngspice(folder, deck_name, log_path, outputs=(), share=False):
     """Run ngspice -b on folder/deck_name, its output into log_path; the exit code.
 
     With share, a run that exited 0 and wrote every one of outputs is kept for the other
-    benches of this sign-off run, and a deck that one of them ran already is not run again:
-    its outputs and log are copied here, the log led by a line that names the run."""
+    benches of this sign-off run, and a deck that one of them ran already, with every output
+    asked for here, is not run again: its outputs and log are copied here, the log led by a line
+    that names the run."""
     store = _store() if share else None
     if store is None:
         return _run(folder, deck_name, log_path)
@@ -192,7 +193,8 @@ def ngspice(folder, deck_name, log_path, outputs=(), share=False):
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
             done = os.path.join(place, "done")
-            if os.path.exists(done):
+            kept = all(os.path.exists(os.path.join(place, n)) for n in outputs)
+            if os.path.exists(done) and kept:
                 with open(done) as handle:
                     source = handle.read().strip()
                 for name in outputs:

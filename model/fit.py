@@ -133,16 +133,20 @@ class Ring:
                 return np.pad(coef, (0, 4 - len(coef)))
         raise FitError(f"ring: code {code}: no rising curve fits f = {np.round(y / 1e6, 1).tolist()} MHz")
 
-    def _poly(self, code, v, nan_ok=False):
-        if not nan_ok and np.isnan(self.coef[code, 0]):
+    def _measured(self, code):
+        if np.isnan(self.coef[code, 0]):
             raise FitError(f"ring: code {code} was not measured")
+
+    def _poly(self, code, v, nan_ok=False):
+        if not nan_ok:
+            self._measured(code)
         c0, c1, c2, c3 = self.coef[code]
         x = v - self.v_mid
         return c0 + x * (c1 + x * (c2 + x * c3))
 
     def _dpoly(self, code, v, nan_ok=False):
-        if not nan_ok and np.isnan(self.coef[code, 0]):
-            raise FitError(f"ring: code {code} was not measured")
+        if not nan_ok:
+            self._measured(code)
         _, c1, c2, c3 = self.coef[code]
         x = v - self.v_mid
         return c1 + x * (2 * c2 + x * 3 * c3)
@@ -157,8 +161,7 @@ class Ring:
 
     def slope(self, code, v):
         """Local df/dvctl, Hz/V."""
-        if np.isnan(self.coef[code, 0]):
-            raise FitError(f"ring: code {code} was not measured")
+        self._measured(code)
         if v < self.v_low:
             return float(self.s_low[code])
         if v > self.v_high:

@@ -129,6 +129,17 @@ class SharedRuns(unittest.TestCase):
         self.assertEqual(sorted(shared), [False, True, True])
         self.assertEqual(len({out for _, _, out in done}), 1)
 
+    def test_kept_run_lacking_an_output_runs_again(self):
+        deck = DECK.replace("print v(xt.m) > out.txt", "print v(xt.m) > out.txt\nprint v(in) > more.txt")
+        one, two = self.bench("ring", deck=deck), self.bench("model", deck=deck)
+        self.assertEqual(self.key(one), self.key(two))
+        benchenv.ngspice(one, "run.sp", os.path.join(one, "run.log"), ["out.txt"], share=True)
+        log = os.path.join(two, "run.log")
+        self.assertEqual(benchenv.ngspice(two, "run.sp", log, ["out.txt", "more.txt"], share=True), 0)
+        with open(log) as fh:
+            self.assertNotIn("shared run", fh.read())
+        self.assertTrue(os.path.exists(os.path.join(two, "more.txt")))
+
     def test_another_circuit_runs_again(self):
         one, two = self.bench("ring"), self.bench("loop", r="3k")
         _, _, out1 = self.run_in(one)
