@@ -1,11 +1,7 @@
 # -----------------------------------------------------------------------------
 # benchenv.py  signoff's environment for the command benches
 # -----------------------------------------------------------------------------
-import fcntl
-import hashlib
 import os
-import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -76,147 +72,10 @@ def read(bench):
 
 
 # -----------------------------------------------------------------------------
-# ngspice runs, shared between the benches of one sign-off run
+# ngspice runs
 # -----------------------------------------------------------------------------
-# The ring bench and the model bench run the same ring table decks at a corner, and the model
-# and loop benches the same pump, filter and delay decks. A deck run with share=True is run once
-# in a sign-off run: the first bench to ask runs it, the others wait for it and take copies of
-# its outputs. The key is the deck with each include replaced by the content that it brings
-# (for a netlist, only the subcircuits the deck reaches), so any change of circuit, corner,
-# sample or stimulus is a new run. The store lies in the run's own folder and goes with it.
-SHARED = ".shared_runs"
-INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.I)
-
-
-def _logical_lines(text):
-    """Lines with '+' continuations joined, comments and '$' tails dropped."""
-    out = []
-    for line in text.splitlines():
-        line = line.split(" $", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line)
-    return out
-
-
-def _subckts(lines):
-    """{name: its lines} of a netlist's .subckt blocks, or None where it has none."""
-    blocks, name = {}, None
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            name = words[1].lower()
-            blocks[name] = [line]
-        elif name is not None:
-            blocks[name].append(line)
-            if head == ".ends":
-                name = None
-    return blocks or None
-
-
-def _called(lines):
-    """Names of the subcircuits that X lines call."""
-    names = set()
-    for line in lines:
-        words = [w for w in line.split() if "=" not in w]
-        if words and words[0][0] in "xX" and len(words) > 1:
-            names.add(words[-1].lower())
-    return names
-
-
-def share_key(folder, text):
-    """The deck's identity: its lines with every include's content in place of its path; None
-    where an include is missing."""
-    digest = hashlib.sha256(SPICEINIT.encode())
-    deck = _logical_lines(text)
-    reach, netlists = _called(deck), []
-    for line in deck:
-        match = INCLUDE.match(line)
-        if not match:
-            digest.update(line.encode() + b"\n")
-            continue
-        path = os.path.join(folder, match.group(2))
-        if not os.path.isfile(path):
-            return None          # ngspice gives the cause
-        with open(path) as handle:
-            lines = _logical_lines(handle.read())
-        blocks = _subckts(lines)
-        if blocks is None:
-            digest.update(("\n".join(lines) + match.group(3) + "\n").encode())
-        else:
-            netlists.append(blocks)
-    # subcircuits reached from the deck, through every netlist, each once
-    known = {}
-    for blocks in netlists:
-        known.update(blocks)
-    todo, seen = sorted(reach), set()
-    while todo:
-        name = todo.pop()
-        if name in seen or name not in known:
-            continue
-        seen.add(name)
-        todo += sorted(_called(known[name][1:]))
-    for name in sorted(seen):
-        digest.update(("\n".join(known[name]) + "\n").encode())
-    return digest.hexdigest()[:32]
-
-
-def _store():
-    top = os.environ.get("SIGNOFF_DIR")
-    if not top:
-        return None
-    # SIGNOFF_DIR is <run>/spec/<bench>/<corner>: one store for every bench of the run
-    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(top))), SHARED)
-
-
-def ngspice(folder, deck_name, log_path, outputs=(), share=False):
-    """Run ngspice -b on folder/deck_name, its output into log_path; the exit code.
-
-    With share, a run that exited 0 and wrote every one of outputs is kept for the other
-    benches of this sign-off run, and a deck that one of them ran already, with every output
-    asked for here, is not run again: its outputs and log are copied here, the log led by a line
-    that names the run."""
-    store = _store() if share else None
-    if store is None:
-        return _run(folder, deck_name, log_path)
-    with open(os.path.join(folder, deck_name)) as handle:
-        key = share_key(folder, handle.read())
-    if key is None:
-        return _run(folder, deck_name, log_path)
-    place = os.path.join(store, key)
-    os.makedirs(place, exist_ok=True)
-    with open(os.path.join(place, "lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            done = os.path.join(place, "done")
-            kept = all(os.path.exists(os.path.join(place, n)) for n in outputs)
-            if os.path.exists(done) and kept:
-                with open(done) as handle:
-                    source = handle.read().strip()
-                for name in outputs:
-                    shutil.copy(os.path.join(place, name), os.path.join(folder, name))
-                with open(os.path.join(place, "log")) as handle, open(log_path, "w") as out:
-                    out.write(f"* shared run: this deck ran once, in {source}; its log and "
-                              f"outputs are copied from there\n" + handle.read())
-                return 0
-            code = _run(folder, deck_name, log_path)
-            if code == 0 and all(os.path.exists(os.path.join(folder, n)) for n in outputs):
-                for name in outputs:
-                    shutil.copy(os.path.join(folder, name), os.path.join(place, name))
-                shutil.copy(log_path, os.path.join(place, "log"))
-                with open(done + ".part", "w") as handle:
-                    handle.write(os.path.abspath(folder) + "\n")
-                os.replace(done + ".part", done)
-            return code
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
-
-
-def _run(folder, deck_name, log_path):
+def ngspice(folder, deck_name, log_path):
+    """Run ngspice -b on folder/deck_name, its output into log_path; the exit code."""
     with open(log_path, "w") as log:
         # subprocess.run looked up here, so that a bench's process pool that stands in for it
         # (model.py's NgspiceSlots) holds this run too

@@ -33,9 +33,8 @@ class CharError(RuntimeError):
 # ngspice and files
 # -----------------------------------------------------------------------------
 def ngspice(folder, name, text, outputs):
-    """Writes the deck, runs it in folder (once in a sign-off run, shared with any other bench
-    that runs it), returns the log; raises on any failure or on an output file that the run did
-    not write."""
+    """Writes the deck, runs it in folder, returns the log; raises on any failure or on an output
+    file that the run did not write."""
     benchenv.spiceinit(folder)
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
@@ -45,7 +44,7 @@ def ngspice(folder, name, text, outputs):
         handle.write(text)
     log_path = path.rsplit(".", 1)[0] + ".log"
     try:
-        code = benchenv.ngspice(folder, name, log_path, outputs, share=True)
+        code = benchenv.ngspice(folder, name, log_path)
     except FileNotFoundError:
         raise CharError("ngspice is not on PATH") from None
     with open(log_path) as log:

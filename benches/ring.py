@@ -295,11 +295,10 @@ def hold_margin(f, codes, vpark, slow, fast):
 
 # ---- runs -----------------------------------------------------------------------
 def run_ngspice(folder, tag, deck, outputs):
-    """One deck; shared with another bench of the sign-off run that runs the same deck."""
+    """One deck in folder; raises on a failed run or a missing output."""
     with open(os.path.join(folder, f"{tag}.sp"), "w") as fh:
         fh.write(deck)
-    rc = benchenv.ngspice(folder, f"{tag}.sp", os.path.join(folder, f"{tag}.log"), outputs,
-                          share=True)
+    rc = benchenv.ngspice(folder, f"{tag}.sp", os.path.join(folder, f"{tag}.log"))
     with open(os.path.join(folder, f"{tag}.log")) as fh:
         text = fh.read()
     if rc != 0:
@@ -307,6 +306,9 @@ def run_ngspice(folder, tag, deck, outputs):
     for bad in ("Error", "error:", "singular", "Timestep too small", "aborted"):
         if bad in text:
             raise MeasureError(f"'{bad}' in {tag}.log")
+    missing = [name for name in outputs if not os.path.exists(os.path.join(folder, name))]
+    if missing:
+        raise MeasureError(f"{tag}.sp wrote no {', '.join(missing)}")
 
 
 def table_job(folder, includes, vdd, codes, vctls, tag, corner, dib=0.0):

@@ -29,6 +29,7 @@ PHASE_TOL    = 10e-12      # and the feedback phase moving less than this over t
 DRIFT_TOL    = 2e-3        # and vctl's period means moving less than this
 JOBS         = 3           # the three lock points at once
 FB_EDGE_K    = 30          # tanh(30 sin): a 0.2 ns edge; steeper ones stalled a mismatch sample
+TMAX         = 32e-12      # Gear-2: half trap's time at 16 ps, the ripple within its spread
 UNLOCKED_DBC = 0.0         # a lock point that never pulls in: its carrier is off frequency
 
 
@@ -133,16 +134,17 @@ Bfb fbsrc 0 V={vdd / 2:g}*(1+tanh({FB_EDGE_K}*sin(6.283185307*({phase}))))
 Rfb fbsrc fb 50
 
 .ic v(vctl)={v_start:.5f} v(vc1)={v_start:.5f} v(phn)=0
-.options method=trap
+* Gear-2, 32 ps steps at most: trap needed 16 ps (at 20 it stalled at the first pump pulse, at
+* 50 it rang and read the ripple ten times high)
+.options method=gear
 * KLU: 14 % less time than Sparse 1.3 on this deck
 .options klu
 * only what the measure reads: every node over 2 us took about 0.8 GB a run
 .save v(vctl) v(phn)
-* 16 ps steps at most: 20 ps stalled at the first pump pulse, 50 ps read the ripple ten times high
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p {T_STOP:.6e} 0 {ld.TMAX:g}
+tran 4p {T_STOP:.6e} 0 {TMAX:g}
 wrdata spur.dat v(vctl) v(phn)
 quit 0
 .endc
