@@ -177,11 +177,14 @@ The following table lists the findings in the order of the reviews.
        trim, faults on short benches, and the specification's two-run loop if the transistor
        settle passes 30 minutes a corner.
      - CI's wall time and each bench's time in the results of the README.
-     - Open. The ring sweep now runs once a corner for the ring and model benches (shared runs)
-       and not at all in the loop bench, and the pump fault runs the model at tt alone. Inside CI
-       the benches take ring 16.5 to 18.7, model 17.3 to 18.9 and loop 25.3 to 29.8 minutes a
-       corner, spur 12 to 16 and quad 2.1 to 10.7 a run; CI's clean-clone run takes 101 minutes
-       (21 Dec 2026, 04:49 UTC), over its aim of 30 (``bench_time``, doc/attempts/ci-time.md).
+     - Open, out of reach after three attempts. The loop bench no longer runs the ring sweep, the
+       pump fault runs the model at tt alone, and the spur's lock runs take half the time on
+       Gear-2; the ring and model benches each run their own sweep, as benches share no results.
+       Inside CI the benches take ring 22.4 to 27.8, model 33.1 to 35.7 and loop 22.7 to 25.5
+       minutes a corner, spur 5.0 to 10.2 and quad 2.2 to 13.6 a run; CI's clean-clone run takes
+       105 minutes (21 Dec 2026, 09:21 UTC), over its aim of 30 and the issue's 45, and the work
+       that the specification's rows ask for needs about 66 minutes on 8 cores at best
+       (``bench_time``, doc/attempts/ci-time.md).
    * - R14, a half-period delay misstates a charge-pump loop's margin
      - The e^(−sT/2) rule gives 49 to 52° at ss, where the impulse-invariant sampled loop gives
        63 to 66° for the same gain, so ``phase_margin`` (55°) would read missed.
@@ -297,11 +300,11 @@ The following table lists the findings in the order of the reviews.
        controls of 0.5, 0.9 and 1.3 V.
      - The spur rows, and a dead pump that must fail the bench.
      - Fixed. The spur bench starts off lock (5 mV of control since 21 Dec 2026, 20 mV before) at
-       lock controls of 0.5, 0.9 and 1.3 V and needs the loop to pull in: −87.75, −83.64 and
-       −86.99 dBc at tt, ss and ff, every lock point pulled in, and −84.63 dBc at worst over ten
-       samples at tt (clean-clone CI run of 21 Dec 2026 from 04:49 UTC). The planted fault
+       lock controls of 0.5, 0.9 and 1.3 V and needs the loop to pull in: −87.25, −83.28 and
+       −86.86 dBc at tt, ss and ff, every lock point pulled in, and −83.54 dBc at worst over ten
+       samples at tt (clean-clone CI run of 21 Dec 2026 from 09:21 UTC). The planted fault
        ``cp_park_switch_phase`` (park switches on the wrong phase, a dead pump) must fail
-       ``ref_spur``; it gives 0 dBc, missed, at tt, ss and ff (CI run of 21 Dec 2026).
+       ``ref_spur``; it gives 0 dBc, missed, at tt, ss and ff (CI runs of 21 Dec 2026).
    * - D8, the ring's netlist is written by a script
      - The specification asks for hand-written SPICE, and a schematic writer hides the devices
        from review.
@@ -382,9 +385,9 @@ The following table lists the findings in the order of the reviews.
      - A preset that settles within 1 µs (D11), a loop bench under 20 minutes a corner, and the
        two-run method if a corner's transistor settle still passes 30 minutes.
      - CI's wall time in the README.
-     - Open. The loop serves by the specification's two runs (25 to 30 minutes a corner inside
-       CI). CI's clean-clone run takes 6053 s, 101 minutes (21 Dec 2026, 04:49 UTC, commit
-       f5ce124), against the issue's 45 and the aim of 30; the run before the cuts of
+     - Open. The loop serves by the specification's two runs (22.7 to 25.5 minutes a corner inside
+       CI). CI's clean-clone run takes 6302 s, 105 minutes (21 Dec 2026, 09:21 UTC, commit
+       6ceb7ef), against the issue's 45 and the aim of 30; the run before the cuts of
        doc/attempts/ci-time.md did not end within 120 (``bench_time``).
    * - D17, the transistor loop's gain is about 0.7 of the chord κ's
      - The loop bench's response to a 1 ns step at N = 12 fits a linear loop built from the

@@ -24,7 +24,7 @@ each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devic
 ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
 and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
 are named in the last column: "CI" is the clean-clone run of `.ci/run` with an empty HOME started
-on 21 Dec 2026 at 04:49 UTC (commit f5ce124); other times are `signoff sim` runs of the same
+on 21 Dec 2026 at 09:21 UTC (commit 6ceb7ef); other times are `signoff sim` runs of the same
 cells.
 
 | row | figure | limit | tt | ss | ff | status | run |
@@ -45,8 +45,8 @@ cells.
 | quad_trimmed_mismatch | same, 10 fixed-seed samples at tt | <= 3 deg | 2.473 | - | - | met (tt only) | CI |
 | duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
 | duty_mismatch | same, 10 samples at tt | <= 2 % | 0.83 | - | - | met (tt only) | CI |
-| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.75 | -83.64 | -86.99 | met | CI |
-| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -84.63 | - | - | met (tt only) | CI |
+| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.25 | -83.28 | -86.86 | met | CI |
+| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -83.54 | - | - | met (tt only) | CI |
 | loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 2.73 | 12.32 | 0.75 | met | CI |
 | loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | CI |
 | model_agreement | loop.step_err_pct | <= 20 % | 9.08 | 9.14 | 10.52 | met | CI |
@@ -135,28 +135,26 @@ The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
-The table gives each bench's time a corner inside the CI run of 21 Dec 2026 from 04:49 UTC, where
+The table gives each bench's time a corner inside the CI run of 21 Dec 2026 from 09:21 UTC, where
 every bench shares the 8 cores with the others, against the budgets of the issue and the plan.
 
 | bench | time a corner inside CI | budget |
 |---|---|---|
-| ring | 16.5 to 18.7 min | 6 min (issue), 4 min (plan) |
-| model | 17.3 to 18.9 min, the ring table shared with the ring bench | 8 min |
-| loop | 25.3 to 29.8 min | 15 min (issue), 20 min (plan) |
-| spur | 12 to 16 min a run (13 runs) | 3 min |
-| quad | 2.1 to 10.7 min a run (52 runs) | 2 min for the four cases |
-| logic | 2.0 min | 2 min |
+| ring | 22.4 to 27.8 min | 6 min (issue), 4 min (plan) |
+| model | 33.1 to 35.7 min | 8 min |
+| loop | 22.7 to 25.5 min | 15 min (issue), 20 min (plan) |
+| spur | 5.0 to 10.2 min a run (13 runs) | 3 min |
+| quad | 2.2 to 13.6 min a run (52 runs) | 2 min for the four cases |
+| logic | 2.4 min | 2 min |
 
-CI's wall time is 6053 s (101 minutes) in a clean clone with an empty HOME (started 04:49 UTC,
-commit f5ce124; user CPU time 659 minutes, so about 82 minutes at best on 8 cores): over the 45
-minutes that the issue allows and the aim of 30, and under CI's own limit of 120. Three runs of
-the whole transistor settle were on the machine beside it at the lowest priority, from 04:53 to
-06:25 UTC. `signoff run` took 4904 s for the rows and 1134 s for the four planted faults, which
-run after the rows on two cores each. The previous clean-clone run (20 Dec 2026, commit 06f02a1)
-did not end within 120 minutes. The cuts between the two (shared runs of the same deck between
-benches, the loop's fit on its own band curves, the pump fault on a row at tt, KLU in the quad and
-spur decks, a shorter quad trim schedule, the spur's start 5 mV off lock and a 2 us settling run)
-and the costs that remain are in doc/attempts/ci-time.md (pending row `bench_time`).
+CI's wall time is 6302 s (105 minutes) in a clean clone with an empty HOME (started 09:21 UTC,
+commit 6ceb7ef; user CPU time 672 minutes): over the 45 minutes that the issue allows and the aim
+of 30, and under CI's own limit of 120. `signoff run` took 5251 s for the rows and 1035 s for the
+four planted faults, which run after the rows on two cores each. Alone at tt the benches need
+about 525 CPU minutes for what the rows and faults ask, 66 minutes on 8 cores at best, so the
+target is out of reach with these benches after three attempts (pending row `bench_time`,
+doc/attempts/ci-time.md). The earlier runs took 101 minutes (04:49 UTC, with runs shared between
+benches, since removed: benches share no results) and over 120 (20 Dec 2026).
 
 ### Open items
 

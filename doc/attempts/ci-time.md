@@ -42,7 +42,7 @@ Each change keeps what the benches measure; where a figure moves, the run that m
 | change | saving |
 |---|---|
 | loop: the step comparison's model takes the band curves of run (a), codes c-1 to c+1, in place of its own 64-code table | about 20 CPU min a corner |
-| ring and model benches run the same ring table decks, and the model and loop benches the same pump, filter and delay decks: a deck is run once in a sign-off run and its outputs copied to the other bench (`benchenv.ngspice`, share) | about 20 CPU min a corner for the model, 3 to 5 for the loop |
+| ring and model benches run the same ring table decks, and the model and loop benches the same pump, filter and delay decks: a deck is run once in a sign-off run and its outputs copied to the other bench (`benchenv.ngspice`, share; removed in attempt 3) | about 20 CPU min a corner for the model, 3 to 5 for the loop |
 | the ib step run only in the ring bench, which prints `dfdib_pct_pct` | about 1 CPU min a ring call elsewhere |
 | `cp_trim_fixed_one` caught by the project row `pump_trim_law` at tt in place of `bandwidth_low` at three corners | about 70 CPU min in the fault phase |
 | KLU in the quad and spur decks (`.options klu`; the loop decks had it already) | 11 % on a quad deck, 14 % on a spur lock deck; a ring deck gained nothing |
@@ -70,18 +70,67 @@ locked rows (ring, model, quad, spur, loop), so the loops start after 55 minutes
 30 minutes each, with the machine half idle at the end. The faults' part ends with quad's twelve
 points of `qdet_xnor_wrong_pin`, two at a time.
 
-## 4. Why the target is still missed
+### Attempt 3 (21 Dec 2026)
 
-The work left is about 660 CPU minutes: 82 minutes on 8 cores at best. Quad's 52 runs (the
-locked mismatch rows' 40 samples among them) and spur's 13 runs are each about a fifth of it, the
-three loops and the ring with the model the rest. Meeting 45 minutes needs about half the work
-gone, or the loop started first; no cut that keeps what the benches measure was found for that
-in this attempt. Left for a third attempt: the ring table's four measured cycles a code cut to
-three, the spur's band search shared between a sample's runs, and the loop's step run (the chain
-that ends the rows' part) shortened.
+Two changes, one that saves time and one that costs it. The following table gives them.
 
-One of those was tried outside CI for the third attempt and not committed: the ring bench at tt
+| change | effect |
+|---|---|
+| spur: the lock runs on Gear-2 at a 32 ps maximum step in place of trap at 16 ps (doc/attempts/spur-bench-time.md, section 5) | about half of each lock run: 64 to 81 s of CPU time alone in place of about 150 |
+| the shared runs of attempt 2 removed: the ring, model and loop benches each run their own decks again | the model's own ring table and block runs, about 20 CPU minutes a corner, and the loop's pump, filter and delay runs |
+
+The shared runs went because benches share no results and write no cache: a bench's figures come
+from its own simulations in its own folder, and a store of runs that one bench writes and another
+reads is such a cache, however exact its key.
+
+The clean-clone run of 21 Dec 2026 from 09:21 UTC (commit 6ceb7ef, empty HOME) passed in 6302 s
+(105 minutes), with 672 minutes of user CPU time; one layout process (Magic, single-threaded) was
+on the machine beside it. Every figure but the spur's equals the run of 04:49 UTC; the spur reads
+-87.25, -83.28 and -86.86 dBc at tt, ss and ff and -83.54 dBc at worst over the samples.
+
+| part of the run | time |
+|---|---|
+| unit tests | under 1 min |
+| `signoff run`, rows | 5251 s |
+| `signoff run`, the four planted faults | 1035 s |
+
+Inside the run the benches took ring 22.4 to 27.8 minutes a corner, model 33.1 to 35.7, loop 22.7
+to 25.5 (started at 58.5 to 62.0 minutes), spur 5.0 to 10.2 a run and quad 2.2 to 13.6 a run.
+
+Three changes were tried for this attempt and not kept: Gear-2 for a quad deck (138 s against
+128 s of CPU time at 45 % and 600 MHz, and the untrimmed error moved from 11.20 to 10.88 deg and
+the trim code from 52 to 51), three measured cycles a code in the ring table (section 4), and a
+quad trim schedule with shorter waits for the smaller bits, which would move every trimmed figure
+with the 40 mismatch samples 0.5 deg from their limit (2.47 deg against 3).
+
+## 4. Why the target is out of reach
+
+Each bench's CPU time alone at tt, on 21 Dec 2026, is the work that CI cannot do without. The
+following table gives it with the runs that the specification's rows and the planted faults ask
+for.
+
+| bench | CPU time a run alone (tt) | runs in CI | CPU minutes |
+|---|---|---|---|
+| ring | 17.8 min (09:12 UTC) | 3 | 53 |
+| model | 30.5 min (09:12 UTC) | 3, and 1 for `cp_trim_fixed_one` | 122 |
+| loop | 39.9 min (11:13 UTC) | 3 | 120 |
+| spur | 6.3 min (09:08 UTC) | 13, and 3 for `cp_park_switch_phase` | 101 |
+| quad | 2.0 min (08:57 UTC) | 52, and 12 for `qdet_xnor_wrong_pin` | 128 |
+| logic | 0.7 min | 2 | 1 |
+
+In all about 525 CPU minutes, or 66 minutes on 8 cores if the work packed perfectly and
+ran as fast as it does alone; on the loaded machine each process runs slower (the CI run's 672
+minutes of CPU time). The 40 mismatch samples of the quad rows and the 10 of the spur rows are
+locked, the three corners and the two loop runs are the specification's, and the ring's 64 codes
+at five controls are what its range, overlap, step and drift rows read and what the model fits. No
+cut that keeps those measurements brings the work under 45 minutes on this machine, so
+`bench_time` stays pending, printed as unmet with the run of 09:21 UTC as its best figure after
+three attempts.
+
+One cut was tried outside CI and not committed: the ring bench at tt
 with three measured cycles a code in place of four (`signoff sim ... ring --corner tt` on a copy,
 21 Dec 2026, 06:40 UTC) gave step_ratio 2.033 (2.017 with four), overlap 1.941 (1.983), f_high
 1774 MHz (1775), hold_margin -0.608 % (-0.606) and 894 s of CPU time at a load of about 7 (the
 run with four took 1288 s at a load of 25 to 40, so the two times are not a like comparison).
+The 101-minute run of attempt 2 remains the shortest clean-clone run; it rested on the shared
+runs removed in attempt 3.
