@@ -2,6 +2,7 @@
 # test_ring_measure.py  edges, figures and inputs of the ring bench
 # -----------------------------------------------------------------------------
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -170,6 +171,26 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(ring.MeasureError):
             ring.corner_header(self.write("* h\n.param vdd=1.8\n"), 1.71, -40)
 
+
+class Runs(unittest.TestCase):
+    DECK = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b) > out.txt\n.endc\n.end\n"
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="lq_ring_run_")
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_run_writes_its_output(self):
+        ring.run_ngspice(self.folder, "d", self.DECK, ["out.txt"])
+        self.assertTrue(os.path.exists(os.path.join(self.folder, "out.txt")))
+
+    def test_missing_output_fails(self):
+        with self.assertRaises(ring.MeasureError):
+            ring.run_ngspice(self.folder, "d", self.DECK, ["out.txt", "never.dat"])
+
+    def test_failed_run_fails(self):
+        with self.assertRaises(ring.MeasureError):
+            ring.run_ngspice(self.folder, "d", self.DECK.replace("r2 b 0 1k", "r2 b 0 xyz"),
+                             ["out.txt"])
 
 if __name__ == "__main__":
     unittest.main()
