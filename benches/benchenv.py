@@ -74,6 +74,16 @@ def read(bench):
 # -----------------------------------------------------------------------------
 # ngspice runs
 # -----------------------------------------------------------------------------
+FAULTS = ("error:", "timestep too small", "aborted", "singular")
+
+
+def log_faults(text):
+    """The lines of an ngspice log that mark a failed run."""
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal"))
+            or any(key in line.lower() for key in FAULTS)]
+
+
 def ngspice(folder, deck_name, log_path):
     """Run ngspice -b on folder/deck_name, its output into log_path; the exit code."""
     with open(log_path, "w") as log:

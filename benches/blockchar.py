@@ -49,9 +49,7 @@ def ngspice(folder, name, text, outputs):
         raise CharError("ngspice is not on PATH") from None
     with open(log_path) as log:
         text = log.read()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal"))
-           or "timestep too small" in line.lower() or "aborted" in line.lower()]
+    bad = benchenv.log_faults(text)
     if code != 0 or bad:
         raise CharError(f"ngspice failed on {path} (exit {code}): {' | '.join(bad[:3])}")
     missing = [output for output in outputs if not os.path.exists(os.path.join(folder, output))]

@@ -92,22 +92,13 @@ def behavioural_deck(env, p, coef, d_div, vctl0, c_ring, ref, t_stop):
     t0 = ld.T_REL + 15e-9
     ratio = f"1e9*(({ld.horner(coef, 'v(vctl)-0.9')})/{2 * NDIV * ld.FREF:.6e}-1)"
     phase = f"{ld.FREF:.6e}*(time-{t0:.6e})+{ld.FREF * 1e-9:.6e}*v(phn)"
-    pins = {**ld.bits("b", p.code, 6), **ld.bits("itrim", p.itrim, 4)}
     return f"""* lepus-quad settling run, behavioural ring and dividers
 .include {env.header}
 .include {env.netlist}
 Vdd vdd 0 {vdd:g}
 {ref}
 Vrstb rstb 0 PWL(0 0 {ld.T_REL:.6e} 0 {ld.T_REL + 50e-12:.6e} {vdd:g})
-{chr(10).join(ld.static_pins(vdd, pins))}
-Vpark park 0 0
-xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias
-Vrg ib_ring 0 0.7
-Vdu ib_duty 0 0.7
-xpfd vdd 0 rstb ref fb up upb dn dnb wide lq_pfd
-xcp vdd 0 up upb dn dnb ib_cp itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 lq_cp
-xlpf vctl vc1 0 lq_lpf
-Cring vctl 0 {c_ring:.4e}
+{ld.pump_lines(vdd, p.code, p.itrim, c_ring)}
 
 * ring and dividers
 Bph 0 phn I={ratio}

@@ -46,8 +46,7 @@ def run_ngspice(folder, deck_name, text):
         raise BenchError("ngspice is not on PATH")
     with open(log) as fh:
         lines = fh.read().splitlines()
-    bad = [l for l in lines if l.lower().startswith(("error", "fatal"))
-           or "timestep too small" in l.lower() or "simulation(s) aborted" in l.lower()]
+    bad = benchenv.log_faults("\n".join(lines))
     if rc != 0 or bad:
         raise BenchError(f"ngspice failed on {folder}/{deck_name} (exit {rc}): {' | '.join(bad[:3])}")
     return "\n".join(lines)
@@ -214,6 +213,21 @@ def pwl_bit(name, vdd, changes, edge=20e-12):
             pts.append(f"{t:.6e} {vdd * level:g} {t + edge:.6e} {vdd * new:g}")
             level = new
     return f"V{name} {name} 0 PWL({' '.join(pts)})"
+
+
+def pump_lines(vdd, code, itrim, c_ring):
+    """Band and itrim pins, lq_bias, PFD, pump and filter, and the ring's input capacitance on
+    vctl; the deck gives ref, fb and rstb."""
+    pins = {**bits("b", code, 6), **bits("itrim", itrim, 4)}
+    return "\n".join(static_pins(vdd, pins) + [
+        "Vpark park 0 0",
+        "xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias",
+        "Vrg ib_ring 0 0.7",
+        "Vdu ib_duty 0 0.7",
+        "xpfd vdd 0 rstb ref fb up upb dn dnb wide lq_pfd",
+        "xcp vdd 0 up upb dn dnb ib_cp itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 lq_cp",
+        "xlpf vctl vc1 0 lq_lpf",
+        f"Cring vctl 0 {c_ring:.4e}"])
 
 
 def ref_pulse(vdd, first, tr=300e-12):
@@ -464,16 +478,15 @@ def window_frequencies(t, osc, vctl, vdd, windows, least=4):
     return out
 
 
-def ring_alone_deck(includes, vdd, windows):
-    """lq_ring with its real bias and 15 fF at osc, vctl at vdd/2, the code stepped a window each."""
+def ring_alone_deck(includes, vdd, title, vctl, pins, t_stop, probes):
+    """lq_ring with its real bias and 15 fF at osc, en rising at 1 ns as ring_en does in the loop
+    decks; pins set the code."""
     inc = "\n".join(f".include {p}" for p in includes)
-    pins = "\n".join(pwl_bit(f"b{k}", vdd, [(w[1], (w[0] >> k) & 1) for w in windows])
-                     for k in range(6))
-    return f"""* lepus-quad preset search, ring alone
+    return f"""* lepus-quad {title}
 {inc}
 Vdd vdd 0 {vdd:g}
 Ven en 0 PWL(0 0 1n 0 1.05n {vdd:g})
-Vctl vctl 0 {vdd / 2:g}
+Vctl vctl 0 {vctl:.5f}
 {pins}
 xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias
 Vcp ib_cp 0 0.7
@@ -484,8 +497,8 @@ Cosc osc 0 15f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p {windows[-1][3]:.6e} 0 {TMAX:g}
-wrdata ring.dat v(osc) v(vctl)
+tran 4p {t_stop:.6e} 0 {TMAX:g}
+wrdata ring.dat {probes}
 quit 0
 .endc
 .end
@@ -497,7 +510,10 @@ def coarse_code(folder, includes, vdd, f_target):
     target on a log-linear interpolation, a first guess for the search in the loop's context."""
     codes = list(range(0, 64, 8)) + [63]
     win = code_windows(codes, T_RING, length=24e-9)
-    run_ngspice(folder, "ring.sp", ring_alone_deck(includes, vdd, win))
+    pins = "\n".join(pwl_bit(f"b{k}", vdd, [(w[1], (w[0] >> k) & 1) for w in win])
+                     for k in range(6))
+    run_ngspice(folder, "ring.sp", ring_alone_deck(includes, vdd, "preset search, ring alone",
+                                                   vdd / 2, pins, win[-1][3], "v(osc) v(vctl)"))
     t, (osc, vctl) = read_vectors(os.path.join(folder, "ring.dat"), ("v(osc)", "v(vctl)"))
     check_stop(t[-1], win[-1][3])
     f = window_frequencies(t, osc, vctl, vdd, win)
@@ -505,33 +521,6 @@ def coarse_code(folder, includes, vdd, f_target):
     if np.any(np.diff(logf) <= 0):
         raise BenchError("the ring alone does not speed up with the code at vdd/2")
     return int(round(float(np.interp(np.log(f_target), logf, codes))))
-
-
-def creep_deck(includes, vdd, code, vctl, t_stop):
-    """lq_ring with its real bias and 15 fF at osc at one code and control, en rising at 1 ns as
-    ring_en does in the loop decks."""
-    inc = "\n".join(f".include {p}" for p in includes)
-    return f"""* lepus-quad ring creep from its start
-{inc}
-Vdd vdd 0 {vdd:g}
-Ven en 0 PWL(0 0 1n 0 1.05n {vdd:g})
-Vctl vctl 0 {vctl:.5f}
-{chr(10).join(static_pins(vdd, bits("b", code, 6)))}
-xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias
-Vcp ib_cp 0 0.7
-Vdu ib_duty 0 0.7
-xring vdd 0 en vctl ib_ring b0 b1 b2 b3 b4 b5 osc lq_ring
-Cosc osc 0 15f
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran 4p {t_stop:.6e} 0 {TMAX:g}
-wrdata ring.dat v(osc)
-quit 0
-.endc
-.end
-"""
 
 
 def period_frequencies(t, osc, vdd, t_from, count):
@@ -549,7 +538,9 @@ def ring_creep(folder, includes, vdd, code, vctl, t_from, count):
     """The ring alone's frequency over `count` reference periods from t_from, started as in the
     loop decks, at a fixed code and control."""
     t_stop = t_from + count * TREF + 2e-9
-    run_ngspice(folder, "creep.sp", creep_deck(includes, vdd, code, vctl, t_stop))
+    pins = "\n".join(static_pins(vdd, bits("b", code, 6)))
+    run_ngspice(folder, "creep.sp", ring_alone_deck(includes, vdd, "ring creep from its start",
+                                                    vctl, pins, t_stop, "v(osc)"))
     t, (osc,) = read_vectors(os.path.join(folder, "ring.dat"), ("v(osc)",))
     check_stop(t[-1], t_stop)
     return period_frequencies(t, osc, vdd, t_from, count)

@@ -189,10 +189,7 @@ def ngspice(folder, name, text, outputs):
             raise NoiseError("ngspice is not on PATH") from None
     with open(log_path) as handle:
         log_text = handle.read()
-    bad = [line for line in log_text.splitlines()
-           if line.lower().startswith(("error", "fatal"))
-           or "timestep too small" in line.lower() or "aborted" in line.lower()
-           or "singular" in line.lower()]
+    bad = benchenv.log_faults(log_text)
     if code != 0 or bad:
         raise NoiseError(f"ngspice failed on {path} (exit {code}): {' | '.join(bad[:3])}")
     missing = [o for o in outputs if not os.path.exists(os.path.join(folder, o))]

@@ -303,9 +303,9 @@ def run_ngspice(folder, tag, deck, outputs):
         text = fh.read()
     if rc != 0:
         raise MeasureError(f"ngspice failed on {tag}.sp (exit {rc}); see {tag}.log")
-    for bad in ("Error", "error:", "singular", "Timestep too small", "aborted"):
-        if bad in text:
-            raise MeasureError(f"'{bad}' in {tag}.log")
+    bad = benchenv.log_faults(text)
+    if bad:
+        raise MeasureError(f"ngspice failed on {tag}.sp: {' | '.join(bad[:3])}")
     missing = [name for name in outputs if not os.path.exists(os.path.join(folder, name))]
     if missing:
         raise MeasureError(f"{tag}.sp wrote no {', '.join(missing)}")

@@ -107,23 +107,14 @@ def deck(env, code, coef, v_lock, c_ring, itrim):
     scale = F_RING / np.polyval(coef, v_lock - 0.9)
     f_expr = ld.horner(coef * scale, "v(vctl)-0.9")
     v_start = v_lock + (START_OFF if v_lock <= 0.9 else -START_OFF)
-    pins = {**ld.bits("b", code, 6), **ld.bits("itrim", itrim, 4)}
     phase = f"{FREF:.6e}*(time-10n)+{FREF * 1e-9:.6e}*v(phn)"
     return f"""* lepus-quad spur bench, lock at {v_lock:.2f} V
 .include {env.header}
 .include {env.netlist}
 Vdd vdd 0 {vdd:g}
 {ld.ref_pulse(vdd, 10e-9)}
-{chr(10).join(ld.static_pins(vdd, pins))}
-Vpark park 0 0
 Vrstb rstb 0 PWL(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 0.1e-9:.6e} {vdd:g})
-xbias vdd 0 vdd ib_cp ib_ring ib_duty vpark 0 0 lq_bias
-Vrg ib_ring 0 0.7
-Vdu ib_duty 0 0.7
-xpfd vdd 0 rstb ref fb up upb dn dnb wide lq_pfd
-xcp vdd 0 up upb dn dnb ib_cp itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 lq_cp
-xlpf vctl vc1 0 lq_lpf
-Cring vctl 0 {c_ring:.4e}
+{ld.pump_lines(vdd, code, itrim, c_ring)}
 
 * ring and divide-by-24
 Bph 0 phn I=1e9*(({f_expr})/{NRING * FREF:.6e}-1)

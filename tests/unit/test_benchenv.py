@@ -39,5 +39,18 @@ class SpiceInit(unittest.TestCase):
         self.assertEqual(os.listdir(self.folder), [".spiceinit"])
 
 
+class LogFaults(unittest.TestCase):
+    CLEAN = ("Circuit: ring\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 100\n"
+             "ngspice-45 done\n")
+
+    def test_clean_log(self):
+        self.assertEqual(benchenv.log_faults(self.CLEAN), [])
+
+    def test_each_fault_found(self):
+        for line in ("Error: no such vector v(x)", "fatal error in setup",
+                     "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted",
+                     "Warning: singular matrix:  check node n1", "measure: error: out of interval"):
+            self.assertEqual(benchenv.log_faults(self.CLEAN + line + "\n"), [line], line)
+
 if __name__ == "__main__":
     unittest.main()
