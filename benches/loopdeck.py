@@ -45,11 +45,11 @@ def run_ngspice(folder, deck_name, text):
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
     with open(log) as fh:
-        lines = fh.read().splitlines()
-    bad = benchenv.log_faults("\n".join(lines))
+        text = fh.read()
+    bad = benchenv.log_faults(text)
     if rc != 0 or bad:
         raise BenchError(f"ngspice failed on {folder}/{deck_name} (exit {rc}): {' | '.join(bad[:3])}")
-    return "\n".join(lines)
+    return text
 
 
 def run_parallel(jobs, tasks):

@@ -52,5 +52,6 @@ class LogFaults(unittest.TestCase):
                      "Warning: singular matrix:  check node n1", "measure: error: out of interval"):
             self.assertEqual(benchenv.log_faults(self.CLEAN + line + "\n"), [line], line)
 
+
 if __name__ == "__main__":
     unittest.main()
