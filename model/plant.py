@@ -49,9 +49,10 @@ class Plant:
 
     # --- quadrature path -------------------------------------------------------
     def quad_error_deg(self, trim):
-        """Falls linearly with t[5:0] through zero near mid-scale; t6 doubles the step."""
+        """I-to-Q lag less 90 degrees, rising linearly with t[5:0] through zero near mid-scale;
+        t6 doubles the step."""
         step = QUAD_STEP_DEG * (2 if trim & 64 else 1)
-        return self.quad_raw - step * ((trim & 63) - 32)
+        return self.quad_raw + step * ((trim & 63) - 32)
 
     def _decide(self):
         if "stuck_dec" in self.faults:

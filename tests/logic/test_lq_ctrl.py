@@ -68,9 +68,9 @@ def check_trim(check, sim):
     error = sim.plant.quad_error_deg
     noise = 3 * model_plant.CMP_NOISE_DEG
     check(sim.value("trim_fail") == 0, "trim_fail raised")
-    check(error(trim) > -noise, f"trim {trim & 63} leaves {error(trim):.2f} deg, below the crossing")
+    check(error(trim) < noise, f"trim {trim & 63} leaves {error(trim):.2f} deg, above the crossing")
     if trim & 63 < 63:
-        check(error(trim + 1) < noise, f"trim {trim & 63} + 1 still leaves {error(trim + 1):.2f} deg")
+        check(error(trim + 1) > -noise, f"trim {trim & 63} + 1 still leaves {error(trim + 1):.2f} deg")
 
 
 def check_locked(check, sim, ndiv):
@@ -263,8 +263,8 @@ async def stuck(dut, level):
     await sim.start()
     await sim.run(T_LOCK_CAP, until=after_locked)
     check(sim.value("trim_fail") == 1, "no trim_fail")
-    check(sim.pins["trim"] & 63 == (63 if level else 0),
-          f"trim {sim.pins['trim'] & 63} not saturated at {63 if level else 0}")
+    check(sim.pins["trim"] & 63 == (0 if level else 63),
+          f"trim {sim.pins['trim'] & 63} not saturated at {0 if level else 63}")
     check(sim.value("lock") == 1 and sim.value("state") == LOCKED, "lock lost over the trim")
     check(sim.value("cal_fail") == 0, "cal_fail raised")
     check.close()

@@ -139,8 +139,8 @@ class PlantBench(unittest.TestCase):
         self.assertAlmostEqual(q.vctl - settled, 0.1, delta=0.02)
 
     def test_decisions(self):
-        for faults, trim, expected in ((None, 0, 1), (None, 63, 0), (None, 64 + 63, 0),
-                                       ({"stuck_dec": 0}, 0, 0), ({"stuck_dec": 1}, 63, 1)):
+        for faults, trim, expected in ((None, 0, 0), (None, 63, 1), (None, 64 + 63, 1),
+                                       ({"stuck_dec": 0}, 63, 0), ({"stuck_dec": 1}, 0, 1)):
             p = plant.Plant(self.fit, seed=3, faults=faults)
             p.apply(1e-7, trim=trim, cmp_clk=1)
             p.apply(2e-7, cmp_clk=0)
@@ -151,7 +151,7 @@ class PlantBench(unittest.TestCase):
 
     def test_trim_crossing_near_mid_scale(self):
         p = plant.Plant(self.fit, seed=5)
-        crossing = next(t for t in range(64) if p.quad_error_deg(t) <= 0)
+        crossing = next(t for t in range(64) if p.quad_error_deg(t) >= 0)
         self.assertLessEqual(abs(crossing - 32), math.ceil(plant.QUAD_RAW_DEG / plant.QUAD_STEP_DEG))
 
     def test_misuse(self):

@@ -123,8 +123,9 @@ reached, also where an end band locks well away from vpark.
 logic calls `apply(t, **pins)` at each change of its outputs and `run_until(t)` for the events up
 to t. Parking drives vctl and vc1 to the selected park level with a 75 ns time constant. The
 prescaler's state changes on every ring rising edge while pre_en is high and holds while it is
-low. The quadrature error falls by 0.4 degrees a trim step (0.8 with t6) through zero within 10
-steps of mid-scale, drawn from the seed, and dec follows its sign 1 ns after each cmp_clk rise.
+low. The quadrature error, the I-to-Q lag less 90 degrees, rises by 0.4 degrees a trim step (0.8
+with t6) as it does on transistors, and crosses zero within 10 steps of mid-scale, drawn from the
+seed. dec is high while the error is positive, 1 ns after each cmp_clk rise.
 `edge_errors()` pairs every reference edge since release with the nearest feedback edge within half
 a period, giving nan where none lies there.
 
