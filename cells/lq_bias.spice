@@ -15,9 +15,11 @@ XMP2    vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=1    
 XRS     nrs     vss     vss     sky130_fd_pr__res_high_po_0p69 l=15.2   $ Rs about 7.7 kohm sets 10 uA
 
 * ---- core start-up
-XMSU    su      enb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, about 1 uA
-XMSD    su      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 0.4 of MN1: pulls su low once the core runs
-XMSI    vbp     su      vbn     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ injector
+* The injector only sinks from vbp, so with it on MN1 carries more than MN2, which the core
+* allows only at or above its 10 uA; there MSD outweighs MSU about 5 to 1 and su falls.
+XMSU    su      enb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, 0.4 to 0.8 uA
+XMSD    su      vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 0.4 of MN1: 4 uA once the core runs
+XMSI    vbp     su      vss     vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ injector into vss, never across the core
 XMSO    su      enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ en = 0 holds the injector off
 XMEN    vbn     enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ en = 0 shuts the core
 XMEP    vbp     en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26

@@ -5,7 +5,8 @@ lepus-quad design review
 This document holds in one table every finding of the design reviews of lepus-quad, namely the
 first review of the plan (R1 to R15), the second review of the plan (S1 to S3), the review of the
 first-cut netlists and benches (D1 to D17), the review of the revised plan (E1 to E3) and the
-review of the band search's end-of-bank rule (B1 to B9). Each row
+review of the band search's end-of-bank rule (B1 to B9), with the faults found after landing, at
+power-up and in the quadrature trim (P1 to P3). Each row
 gives the failing case with its numbers, its severity, the fix or the reason for none, the test or
 run that covers it, and where the finding stands.
 
@@ -507,3 +508,9 @@ The following table lists the findings in the order of the reviews.
      - None needed.
      - ``lock_time`` at every corner; ``ref_spur``.
      - Met: ``lock_time`` 13.32 µs at ff, N = 6 (model bench, 21:54 UTC).
+   * - P1, lq_bias's second stable state
+     - From power-up at -40 C the injector held su high: ib_duty 5.8 µA at tt, 1.9 at ss.
+     - high
+     - Injector into vss, weaker pull-up.
+     - ``powerup`` rows, five points.
+     - Fixed: su 5 to 9 mV (powerup bench, 23 December 2026, 01:45 UTC).

@@ -23,7 +23,7 @@ in a diode-connected NMOS to vss, so the pin sits about one gate-source voltage 
 | pin | current | receiver | property |
 |---|---|---|---|
 | ib_cp | 20 uA | lq_cp `ib` | V/R on a res_high_po matched to the filter's resistor, so that Icp·R moves by no more than ±6 % (design review, R2) |
-| ib_ring | 40 uA | lq_ring `ib` | degenerated output with an RC-filtered gate, pole at 300 kHz or below (design review, R5) |
+| ib_ring | 48 uA | lq_ring `ib` | degenerated output with an RC-filtered gate, pole at 300 kHz or below (design review, R5) |
 | ib_duty | 20 uA | lq_duty `ib` | plain mirror |
 
 `vpark` is a voltage output set by a share of vdd on matched resistors. It is 0.9 V at tt, and 0.7 V
@@ -37,7 +37,7 @@ rely on.
 
 | block | ports | conventions |
 |---|---|---|
-| lq_bias | vdd vss en ib_cp ib_ring ib_duty vpark pk_lo pk_hi | `en` = 1 runs the bias, which starts from 0 V. `pk_lo` = 1 parks at 7/18 of vdd (0.7 V), `pk_hi` = 1 at 11/18 of vdd (1.1 V), and neither at vdd/2, which gives two known levels for a kappa count (design review, S3). |
+| lq_bias | vdd vss en ib_cp ib_ring ib_duty vpark pk_lo pk_hi | `en` = 1 runs the bias, which has one operating point and reaches it from 0 V, with en rising with the supply or after it. `pk_lo` = 1 parks at 7/18 of vdd (0.7 V), `pk_hi` = 1 at 11/18 of vdd (1.1 V), and neither at vdd/2, which gives two known levels for a kappa count (design review, S3). |
 | lq_pfd | vdd vss rstb ref fb up upb dn dnb wide | Acts on rising edges. `rstb` = 0 holds up and dn low. The flops' clock nets after the matched input stages are `refs` and `fbs`, which the loop bench probes. `wide` is high in a cycle where up or dn lasts longer than about 1 ns. |
 | lq_cp | vdd vss up upb dn dnb ib itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 | Icp = 100 uA × (8 + itrim)/16, where itrim = itrim[3:0] runs from 0 to 15, and itrim = 8 gives the nominal 100 uA. Up pushes current into vctl. `park` = 1 opens the switches and the buffer drives vctl and vc1 to vpark. `park` = 0 leaves vc1 to the filter. |
 | lq_lpf | vctl vc1 vss | R (res_high_po) from vctl to vc1, C1 (MIM) from vc1 to vss, and C2 from vctl to vss. |
