@@ -23,6 +23,12 @@ Q_STEP     = "20p"          # with reltol 1e-4: within 0.1 fC of 5 ps steps (scr
 RAMP_V     = (0.85, 0.95)   # control ramp for the capacitance at vctl
 RING_CODE  = 32
 DELAY_N    = [6, 12]
+T_EN       = 1e-6           # en after the supply
+T_BIAS     = 3e-6           # ring_en after en: lq_seq's T_BIAS, 150 reference cycles
+START_SPAN = 2.5e-6         # ring start run after ring_en
+START_STEP = 0.1e-6         # window of the start curve
+START_REF  = 0.64e-6        # settled window at the run's end: one search count
+START_FLAT = 0.005          # every window within the settled one keeps within this of it
 
 
 class CharError(RuntimeError):
@@ -564,13 +570,84 @@ def delays(env, folder):
 
 
 # -----------------------------------------------------------------------------
-# All three in signoff's folder
+# Ring start: frequency after ring_en over its settled frequency
+# -----------------------------------------------------------------------------
+def window_frequencies(edges, starts, width):
+    """Mean frequency over each window [start, start + width): ring cycles counted by the rising
+    edges, linear between them, so a window may hold less than one cycle."""
+    edges = np.asarray(edges, float)
+    starts = np.asarray(starts, float)
+    if len(edges) < 2:
+        raise CharError("fewer than two ring edges")
+    # the run ends within a cycle of its last edge: one more edge at the last period
+    edges = np.append(edges, 2 * edges[-1] - edges[-2])
+    if np.max(starts) + width > edges[-1] + 1e-15:
+        raise CharError(f"the ring's last edge at {edges[-2]:.4g} s comes before a window ends")
+    cycles = np.interp(np.concatenate([starts, starts + width]), edges, np.arange(len(edges)))
+    return (cycles[len(starts):] - cycles[:len(starts)]) / width
+
+
+def start_curve(edges, t_on, span=START_SPAN, step=START_STEP, reference=START_REF):
+    """(time since ring_en at each window's centre, frequency over the last `reference` of the
+    run); the last window ends the run."""
+    starts = t_on + np.arange(0.0, span - step / 2, step)
+    ratio = window_frequencies(edges, starts, step) / \
+        window_frequencies(edges, [t_on + span - reference], reference)[0]
+    late = ratio[starts >= t_on + span - reference - 1e-15]
+    if np.max(np.abs(late - 1)) > START_FLAT:
+        raise CharError(f"the ring is still moving at the run's end: {100 * (late[0] - 1):+.2f} % "
+                        f"to {100 * (late[-1] - 1):+.2f} % over its last {reference * 1e6:.2f} us")
+    return starts - t_on + step / 2, ratio
+
+
+def ring_start_deck(env):
+    bits = " ".join("vdd" if (RING_CODE >> b) & 1 else "0" for b in range(6))
+    t_ring = T_EN + T_BIAS
+    return f"""lepus-quad ring start
+{includes(env)}
+Vdd  vdd 0 PWL(0 0 1n {env.vdd})
+Ven  en  0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 1e-9:.4e} {env.vdd})
+Vre  ren 0 PWL(0 0 {t_ring:.4e} 0 {t_ring + 1e-9:.4e} {env.vdd})
+XB   vdd 0 en ibcp ibring ibduty vpk 0 0 lq_bias
+XC   vdd 0 0 vdd 0 vdd ibcp 0 0 0 vdd vdd vpk vctl vc1 lq_cp
+XF   vctl vc1 0 lq_lpf
+XR   vdd 0 ren vctl ibring {bits} osc lq_ring
+XD   vdd 0 osc ibduty 0 0 0 0 0 vdd 0 ck ckb lq_duty
+XP   vdd 0 vdd osc p0 p1 p2 p3 lq_pre16
+.control
+save v(osc)
+tran 50p {t_ring + START_SPAN:.4e}
+wrdata ring_start.txt v(osc)
+quit 0
+.endc
+.end
+""", t_ring
+
+
+def ring_start(env, folder):
+    """ring_start.csv at this corner: the ring at code 32, parked, from a power-up in the
+    sequencer's order (en, then ring_en T_BIAS later); returns the printed figures."""
+    os.makedirs(folder, exist_ok=True)
+    deck, t_on = ring_start_deck(env)
+    ngspice(folder, "ring_start.sp", deck, ["ring_start.txt"])
+    t, (osc,) = read_data(os.path.join(folder, "ring_start.txt"), 1)
+    t_mid, ratio = start_curve(crossings(t, osc, env.vdd / 2), t_on)
+    write_csv(os.path.join(folder, "ring_start.csv"), ("t_us", "f_ratio"),
+              [(f"{x * 1e6:.3f}", f"{r:.6f}") for x, r in zip(t_mid, ratio)])
+    first = (t_mid > 0.7e-6) & (t_mid < 1.34e-6)
+    return {"first_window_pct": 100 * (float(np.mean(ratio[first])) - 1),
+            "lowest_pct": 100 * (float(np.min(ratio)) - 1)}
+
+
+# -----------------------------------------------------------------------------
+# All four in signoff's folder
 # -----------------------------------------------------------------------------
 def main():
     env = benchenv.read("blockchar")
     figures = {}
     try:
-        for name, function in (("pump", pump), ("lpf", lpf), ("delays", delays)):
+        for name, function in (("pump", pump), ("lpf", lpf), ("delays", delays),
+                               ("ring_start", ring_start)):
             figures.update({f"{name}_{k}": v for k, v in function(env, env.folder).items()})
     except CharError as err:
         benchenv.fail("blockchar", str(err))

@@ -200,7 +200,8 @@ def characterise(env, tables, noise=True, drift=True):
     jobs = [("ring", ring_table),
             ("pump", lambda: blockchar.pump(env, sub("pump"))),
             ("lpf", lambda: blockchar.lpf(env, sub("lpf"))),
-            ("delays", lambda: blockchar.delays(env, sub("delays")))]
+            ("delays", lambda: blockchar.delays(env, sub("delays"))),
+            ("start", lambda: blockchar.ring_start(env, sub("start")))]
     if noise:
         jobs.insert(1, ("noise", noise_run))
     with slots:
@@ -209,7 +210,8 @@ def characterise(env, tables, noise=True, drift=True):
     write_corner(os.path.join(tables, "corner.csv"), env, done["ring"][0])
     made = {"ring": ("ring_table.csv",) + (("ring_drift.csv",) if drift else ()),
             "pump": ("pump_table.csv", "pump_charge.csv"), "lpf": ("lpf.csv",),
-            "delays": ("delays.csv",), "noise": ("noise.csv", "noise_params.csv")}
+            "delays": ("delays.csv",), "start": ("ring_start.csv",),
+            "noise": ("noise.csv", "noise_params.csv")}
     for source in done:
         for name in made[source]:
             path = os.path.join(sub(source), name)
@@ -218,7 +220,8 @@ def characterise(env, tables, noise=True, drift=True):
             shutil.copy(path, tables)
 
     runs = {"ring": "ring.measure, 64 codes" + (" and the drift ends" if drift else ""),
-            "pump": "blockchar.pump", "lpf": "blockchar.lpf", "delays": "blockchar.delays"}
+            "pump": "blockchar.pump", "lpf": "blockchar.lpf", "delays": "blockchar.delays",
+            "start": "blockchar.ring_start"}
     if noise:
         code, vctl, f_hz = done["noise"][0]
         runs["noise"] = (f"noisechar.lock_point (its runs in {sub('lock')}) found code {code}, "

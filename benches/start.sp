@@ -3,14 +3,14 @@ lepus-quad start bench
 * start.sp  power-up in the sequencer's order: ring start, clock path
 * ----------------------------------------------------------------------
 * The supply rises in 1 ns and nothing starts from an initial condition. en rises 1 us later and
-* ring_en 2 us after en (T_BIAS); lq_top's lines at band 39 with the pump parked, t = 32. The
+* ring_en 3 us after en (T_BIAS); lq_top's lines at band 39 with the pump parked, t = 32. The
 * dividers stay in reset until 2.5 us after ring_en, which spares the run their switching.
 vsup vdd 0 pwl(0 0 1n {vdd})
 
 * ---- lq_top's lines, ammeters in the bias lines
 ven   en    0 pwl(0 0 1u 0 1.001u {vdd})
-vren  ren   0 pwl(0 0 3u 0 3.001u {vdd})
-vrst  rstb  0 pwl(0 0 5.5u 0 5.501u {vdd})
+vren  ren   0 pwl(0 0 4u 0 4.001u {vdd})
+vrst  rstb  0 pwl(0 0 6.5u 0 6.501u {vdd})
 xbb   vdd 0 en cpb rgb dub vpb 0 0 lq_bias
 vbcp  cpb cpb2 0
 vbrg  rgb rgb2 0
@@ -38,14 +38,14 @@ xcmp  vdd 0 0 xp xn dec lq_cmp
 .control
 set num_threads=1
 save v(vdd) v(xbb.su) i(vbcp) i(vbrg) i(vbdu) v(osc) v(ck) v(yi) v(yq) v(yib) v(yqb)
-tran 0.1n 5.8u
+tran 0.1n 6.8u
 
 * ---- bias: start-up node at the end, currents over the 0.3 us before release
 let th = 0.5*v(vdd)[length(time)-1]
 let su_v = v(xbb.su)[length(time)-1]
-meas tran cp avg i(vbcp) from=5.2u to=5.5u
-meas tran rg avg i(vbrg) from=5.2u to=5.5u
-meas tran du avg i(vbdu) from=5.2u to=5.5u
+meas tran cp avg i(vbcp) from=6.2u to=6.5u
+meas tran rg avg i(vbrg) from=6.2u to=6.5u
+meas tran du avg i(vbdu) from=6.2u to=6.5u
 * nominal at tt: ib_cp 20 uA, ib_ring 48 uA, ib_duty 20 uA
 let pct = vector(3)
 let pct[0] = cp/20u*100
@@ -64,7 +64,7 @@ echo "ib_low_pct = $&ib_low_pct"
 echo "ib_high_pct = $&ib_high_pct"
 
 * ---- ring: mean frequency in the search's first two windows and 1.86 to 2.5 us after ring_en
-* Rising edges of osc, each at the first point above mid-supply; windows from ring_en (3 us):
+* Rising edges of osc, each at the first point above mid-supply; windows from ring_en (4 us):
 * the first SAR count at 0.7 to 1.34 us, the second at 1.54 to 2.18 us.
 let np = length(time)
 let hi = v(osc) gt th
@@ -72,9 +72,9 @@ let rise = hi[1,np-1] gt hi[0,np-2]
 let te = time[1,np-1]
 let win = vector(3)
 let fw = vector(3)
-let win[0] = 3.7u
-let win[1] = 4.54u
-let win[2] = 4.86u
+let win[0] = 4.7u
+let win[1] = 5.54u
+let win[2] = 5.86u
 let k = 0
 while k < 3
   let sel = rise*(te ge win[k])*(te lt win[k] + 0.64u)
@@ -101,8 +101,8 @@ echo "f_end_mhz = $&f_end_mhz"
 echo "ring_window_err_pct = $&ring_window_err_pct"
 
 * ---- clock path, 0.1 us after release: ring over 8 cycles after an I edge, I over 4
-meas tran r_i when v(yi)=$&th rise=1 td=5.6u
-meas tran r_i5 when v(yi)=$&th rise=5 td=5.6u
+meas tran r_i when v(yi)=$&th rise=1 td=6.6u
+meas tran r_i5 when v(yi)=$&th rise=5 td=6.6u
 meas tran o_r1 when v(osc)=$&th rise=1 td=$&r_i
 meas tran o_r9 when v(osc)=$&th rise=9 td=$&r_i
 meas tran r_q when v(yq)=$&th rise=1 td=$&r_i
@@ -113,7 +113,7 @@ meas tran f_i when v(yi)=$&th fall=1 td=$&r_i
 meas tran f_q when v(yq)=$&th fall=1 td=$&r_q
 meas tran f_ib when v(yib)=$&th fall=1 td=$&r_ib
 meas tran f_qb when v(yqb)=$&th fall=1 td=$&r_qb
-meas tran c_r1 when v(ck)=$&th rise=1 td=5.6u
+meas tran c_r1 when v(ck)=$&th rise=1 td=6.6u
 meas tran c_f1 when v(ck)=$&th fall=1 td=$&c_r1
 meas tran c_r2 when v(ck)=$&th rise=1 td=$&c_f1
 let f_i_mhz = 4/(r_i5 - r_i)/1e6

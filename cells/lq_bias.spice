@@ -52,14 +52,15 @@ XRDO3   vdd     pr4     vss     sky130_fd_pr__res_high_po_0p69 l=63.4
 XRF     vbpr    vgr     vss     sky130_fd_pr__res_xhigh_po_0p35 l=29    $ about 210 kohm
 XCF     vgr     vdd     sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 m=4 mult=4 $ 4 pF in 1 pF units: pole about 190 kHz, 270 kHz at ff
 XMPRE   vgr     en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ en = 0: output off
-* Until the timer trips (about 1 us after the core runs) the bypass shorts RF, so vgr starts at
-* its final value instead of slewing through the filter's pole.
+* Until the timer trips (2 to 4.5 us after en) the bypass shorts RF, so vgr follows
+* the diode instead of slewing through the filter's pole.
 XMTC    tm      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=6    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak copy of the core, about 0.5 uA
 XMTR    tm      enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ en = 0 resets the timer
 XITP    tmb     tm      vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ timer inverter
 XITN    tmb     tm      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMBY    vbpr    tmb     vgr     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ bypass; vgr about 0.8 V, so an NMOS passes it
-XCTM    tm      vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22      $ 1 pF: about 1 us to the trip
+XMBY    vbpr    tmb     vgr     vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ bypass, NMOS side
+XMBYP   vbpr    tm      vgr     vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ PMOS side: vgr starts at vdd
+XCTM    tm      vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22      $ 1 pF: 2 to 4.5 us to the trip
 
 * ---- divider: vref = 4/9 vdd, vp9 = vdd/2, d7 = 11/18 vdd, e1 = 7/18 vdd
 XMDS    dbot    en      vss     vss  sky130_fd_pr__nfet_01v8     w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  m=2 mult=2 $ about 100 ohm against 72 kohm

@@ -7,7 +7,13 @@
 XMNIB    ib    ib    sib   vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=2    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps the ib pin near 1.0 V
 XRIB     sib   vss   vss   sky130_fd_pr__res_high_po_0p69 l=19.8 $ 10 kohm: 0.47 V of degeneration
 XRF      ib    gf    vss   sky130_fd_pr__res_xhigh_po_0p35 l=80 $ about 590 kohm
-XCF      gf    vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ 1.7 pF: gate pole about 160 kHz
+XCF      gf    vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ 1.7 pF: with the mirror gates, pole about 100 kHz
+* While en = 0 the gate follows the ib pin through the bypass, so the ring starts at its
+* settled current instead of charging six large gates through RF.
+XBFN     ib    enb   gf    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RF bypass while en = 0
+XBFP     ib    en    gf    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIEP     enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en complement
+XIEN     enb   en    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNM0    sx    gf    sm0   vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=2    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 copies of ib into the sum
 XRM0     sm0   vss   vss   sky130_fd_pr__res_high_po_0p69 l=19.8
 XMNM1    sx    gf    sm1   vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=2    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

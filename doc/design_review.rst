@@ -514,3 +514,9 @@ The following table lists the findings in the order of the reviews.
      - Injector into vss, weaker pull-up.
      - ``powerup`` rows, five points.
      - Fixed: su 5 to 9 mV (powerup bench, 23 December 2026, 01:45 UTC).
+   * - P3, ring far below its frequency in the first search
+     - gf charged through RF and ib_ring slewed: 152.5 MHz against 585.7 in the first window at tt.
+     - high
+     - RF bypassed while en is low, bias bypass a transmission gate, T_BIAS 3 µs.
+     - ``start_ring_window``, ``lock_time``.
+     - Fixed: within 0.12 % (start bench, 02:05 UTC).

@@ -52,6 +52,9 @@ class Engine:
         self.itrim = 8
         self.ndiv = 12
         self.scale = 1.0
+        self.start = None           # RingStart; None starts the ring settled
+        self.t_on = None            # ring_en's rise
+        self.start_factor = 1.0
         self.ring_on = False
         self.park = None            # park level, V, while parked
         self.released = False       # PFD and divider out of reset
@@ -87,7 +90,7 @@ class Engine:
         return self.ring_on and self.scale > 0
 
     def f(self, v):
-        return self.scale * self.fit.ring.f(self.code, v)
+        return self.scale * self.start_factor * self.fit.ring.f(self.code, v)
 
     def current(self):
         if self.park is not None or not self.released or not (self.up or self.dn):
@@ -132,6 +135,9 @@ class Engine:
         """Advance to t_next or to the next feedback ring edge before it."""
         dt = t_next - self.t
         current = self.current()
+        # the start curve moves over microseconds: one factor a step of at most STEP_IDLE
+        if self.start is not None and self.t_on is not None:
+            self.start_factor = self.start.ratio(self.t + 0.5 * dt - self.t_on)
         if self.running():
             gain = self._gain(current, dt)
             if self.fb_target is not None and self.phase + gain >= self.fb_target:

@@ -396,6 +396,21 @@ NOISE_COLUMNS = ("f_hz", "ring_sphi_rad2_hz", "ib_ring_sin_a2_hz", "cp_sin_a2_hz
 NOISE_PARAMS = ("kvco_hz_v", "kib_hz_a", "f_ring_hz", "r_ohm", "temp_k")
 
 
+class RingStart:
+    """Ring frequency over its settled frequency, by time since ring_en; 1 after the table."""
+
+    def __init__(self, columns):
+        self.t = columns["t_us"] * 1e-6
+        self.ratio_table = columns["f_ratio"]
+        if len(self.t) < 2 or self.t[0] < 0 or np.any(np.diff(self.t) <= 0):
+            raise FitError("ring_start.csv: times must rise from zero or later")
+        if np.any(self.ratio_table <= 0):
+            raise FitError("ring_start.csv: a frequency ratio is not positive")
+
+    def ratio(self, t_s):
+        return float(np.interp(t_s, self.t, self.ratio_table, left=self.ratio_table[0], right=1.0))
+
+
 class Noise:
     def __init__(self, columns, params):
         self.f = columns["f_hz"]
@@ -448,9 +463,10 @@ def read_corner(folder):
 
 
 class Fit:
-    def __init__(self, ring, pump, lpf, delays, corner=None, drift=None, noise=None, folder=""):
+    def __init__(self, ring, pump, lpf, delays, corner=None, drift=None, noise=None, folder="",
+                 start=None):
         self.ring, self.pump, self.lpf, self.delays = ring, pump, lpf, delays
-        self._corner, self._drift, self._noise = corner, drift, noise
+        self._corner, self._drift, self._noise, self._start = corner, drift, noise, start
         self.folder = folder
 
     @classmethod
@@ -469,11 +485,13 @@ class Fit:
         corner = optional("corner.csv", lambda: read_corner(folder))
         drift = optional("ring_drift.csv", lambda: Drift(read_columns(
             folder, "ring_drift.csv", ("code", "vctl_v", "vdd_v", "temp_c", "f_mhz")), ring))
+        start = optional("ring_start.csv", lambda: RingStart(read_columns(
+            folder, "ring_start.csv", ("t_us", "f_ratio"))))
         noise = None
         if os.path.exists(os.path.join(folder, "noise.csv")):
             noise = Noise(read_columns(folder, "noise.csv", NOISE_COLUMNS),
                           read_pairs(folder, "noise_params.csv"))
-        return cls(ring, pump, lpf, delays, corner, drift, noise, folder)
+        return cls(ring, pump, lpf, delays, corner, drift, noise, folder, start)
 
     def _required(self, value, name):
         if value is None:
@@ -491,3 +509,7 @@ class Fit:
     @property
     def noise(self):
         return self._required(self._noise, "noise.csv")
+
+    @property
+    def ring_start(self):
+        return self._required(self._start, "ring_start.csv")

@@ -37,6 +37,7 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.engine = Engine(fit, self.rng, FB_JITTER_S)
         self.engine.scale = float(faults.get("ring_scale", 1.0))
+        self.engine.start = fit.ring_start
         self.engine.skip_after = faults.get("slip_at_s")
         if "kick_at_s" in faults:
             t_kick, volts = faults["kick_at_s"]
@@ -75,6 +76,8 @@ class Plant:
         now = self.pins
 
         engine.ring_on = bool(now["ring_en"]) and not self.faults.get("dead_ring", False)
+        if now["ring_en"] and not before["ring_en"]:
+            engine.t_on = t_s
         engine.code = min(63, max(0, now["code"]))
         engine.itrim = min(15, max(0, now["itrim"]))
         engine.ndiv = min(12, max(6, now["ndiv"]))

@@ -28,7 +28,7 @@ module lq_seq (
 );
 
   // Waits in reference cycles, less one
-  localparam logic [10:0] T_BIAS   = 11'd99;     // 2 us: the bias and its ring filter settle
+  localparam logic [10:0] T_BIAS   = 11'd149;    // 3 us: ib_ring settles, slowest at ss
   localparam logic [10:0] T_PARK   = 11'd24;     // 0.5 us: the park buffer moves vctl and vc1
   localparam logic [10:0] T_LOCK   = 11'd1023;   // 20.5 us from release to the lock flag
   localparam logic [10:0] T_HOLD   = 11'd1023;   // lock held this long clears the failed tries

@@ -15,7 +15,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 CONTROLS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CODES = 64
 TABLES = ("ring_table.csv", "pump_table.csv", "pump_charge.csv", "lpf.csv", "delays.csv",
-          "corner.csv")
+          "corner.csv", "ring_start.csv")
 
 # -----------------------------------------------------------------------------
 # Hand-typed slipping loop
@@ -94,8 +94,10 @@ def slip(folder):
     write(folder, "corner.csv", ["name", "value"],
           [["vdd_v", vdd], ["temp_c", temp], ["vpark_v", f"{vdd / 2:.4f}"],
            ["vpark_lo_v", f"{vdd * 7 / 18:.4f}"], ["vpark_hi_v", f"{vdd * 11 / 18:.4f}"]])
+    write(folder, "ring_start.csv", ["t_us", "f_ratio"], [["0.05", "1.0"], ["2.45", "1.0"]])
     stamp(folder, "a test case: tt's pump, filter and delays with a ring whose 4 % steps put "
-                  "1200 MHz out of reach of both neighbouring bands (kappa 2 %/V)")
+                  "1200 MHz out of reach of both neighbouring bands (kappa 2 %/V), started "
+                  "settled")
 
 
 # -----------------------------------------------------------------------------
@@ -124,12 +126,36 @@ def characterised():
     for name in TABLES:
         shutil.copy(os.path.join(scratch, name), folder)
     stamp(folder, f"characterised from the cells at {env.corner} ({env.vdd:g} V, {env.temp:g} C) "
-                  "by ring.measure, blockchar.pump, blockchar.lpf and blockchar.delays, in the "
+                  "by ring.measure, blockchar.pump, blockchar.lpf, blockchar.delays and "
+                  "blockchar.ring_start, in the "
                   f"run `signoff sim tests/logic/tables.toml tables --corner {env.corner}` "
                   f"started {began} in {env.folder} (cells netlist sha256 {netlist}...)")
     for line in runs:
         print(line)
     print(f"tables_written = {len(TABLES)}")
+
+
+def start_curve():
+    """ring_start.csv alone into this corner's committed tables, through signoff's environment."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import benchenv
+    import blockchar
+    env = benchenv.read("tables")
+    began = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    try:
+        figures = blockchar.ring_start(env, env.path("start"))
+    except blockchar.CharError as err:
+        benchenv.fail("tables", str(err))
+    with open(env.netlist, "rb") as handle:
+        netlist = hashlib.sha256(handle.read()).hexdigest()[:12]
+    folder = os.path.join(CASES, f"tables_{env.corner}")
+    shutil.copy(os.path.join(env.path("start"), "ring_start.csv"), folder)
+    with open(os.path.join(folder, "README.md"), "a") as handle:
+        handle.write(f"ring_start.csv alone is characterised by blockchar.ring_start in the run "
+                     f"`signoff sim tests/logic/tables.toml start --corner {env.corner}` started "
+                     f"{began} in {env.folder} (cells netlist sha256 {netlist}...).\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def stamp(folder, how):
@@ -141,8 +167,11 @@ def stamp(folder, how):
 if __name__ == "__main__":
     if sys.argv[1:] == ["slip"]:
         slip(os.path.join(CASES, "tables_slip"))
+    elif sys.argv[1:] == ["start"]:
+        start_curve()
     elif not sys.argv[1:]:
         characterised()
     else:
         sys.exit("usage: make_tables.py slip (the hand-typed slipping case), or with no argument "
-                 "through `signoff sim tests/logic/tables.toml tables --corner CORNER --out DIR`")
+                 "or `start` (the ring's start curve alone) through `signoff sim "
+                 "tests/logic/tables.toml tables|start --corner CORNER --out DIR`")

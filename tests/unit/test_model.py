@@ -35,7 +35,8 @@ def ring_f(code, v):
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
-def write_tables(folder, icp_ua=100.0, excess_fc=0.0, noise=None, drift=0.1):
+def write_tables(folder, icp_ua=100.0, excess_fc=0.0, noise=None, drift=0.1,
+                 start=((0.05, 1.0), (2.45, 1.0))):
     os.makedirs(folder, exist_ok=True)
 
     def write(name, text):
@@ -57,6 +58,8 @@ def write_tables(folder, icp_ua=100.0, excess_fc=0.0, noise=None, drift=0.1):
                         "pfd_reset,1.5e-10\n")
     write("corner.csv", "name,value\nvdd_v,1.8\ntemp_c,27\nvpark_v,0.9\nvpark_lo_v,0.7\n"
                         "vpark_hi_v,1.1\n")
+    if start is not None:
+        write("ring_start.csv", "t_us,f_ratio\n" + "".join(f"{t},{r}\n" for t, r in start))
     if drift is not None:
         rows = [f"{c},{v},{vdd},{temp},{ring_f(c, v) * (1 + drift * (vdd - 1.8)) / 1e6:.6f}\n"
                 for c in (0, 32, 63) for v in (0.5, 0.9, 1.3) for vdd in (1.71, 1.89)

@@ -37,11 +37,11 @@ rely on.
 
 | block | ports | conventions |
 |---|---|---|
-| lq_bias | vdd vss en ib_cp ib_ring ib_duty vpark pk_lo pk_hi | `en` = 1 runs the bias, which has one operating point and reaches it from 0 V, with en rising with the supply or after it. `pk_lo` = 1 parks at 7/18 of vdd (0.7 V), `pk_hi` = 1 at 11/18 of vdd (1.1 V), and neither at vdd/2, which gives two known levels for a kappa count (design review, S3). |
+| lq_bias | vdd vss en ib_cp ib_ring ib_duty vpark pk_lo pk_hi | `en` = 1 runs the bias, which has one operating point and reaches it from 0 V, with en rising with the supply or after it. ib_ring settles within 3 us of en rising, which lq_seq waits before ring_en. `pk_lo` = 1 parks at 7/18 of vdd (0.7 V), `pk_hi` = 1 at 11/18 of vdd (1.1 V), and neither at vdd/2, which gives two known levels for a kappa count (design review, S3). |
 | lq_pfd | vdd vss rstb ref fb up upb dn dnb wide | Acts on rising edges. `rstb` = 0 holds up and dn low. The flops' clock nets after the matched input stages are `refs` and `fbs`, which the loop bench probes. `wide` is high in a cycle where up or dn lasts longer than about 1 ns. |
 | lq_cp | vdd vss up upb dn dnb ib itrim0 itrim1 itrim2 itrim3 park vpark vctl vc1 | Icp = 100 uA × (8 + itrim)/16, where itrim = itrim[3:0] runs from 0 to 15, and itrim = 8 gives the nominal 100 uA. Up pushes current into vctl. `park` = 1 opens the switches and the buffer drives vctl and vc1 to vpark. `park` = 0 leaves vc1 to the filter. |
 | lq_lpf | vctl vc1 vss | R (res_high_po) from vctl to vc1, C1 (MIM) from vc1 to vss, and C2 from vctl to vss. |
-| lq_ring | vdd vss en vctl ib b0 b1 b2 b3 b4 b5 osc | Frequency rises with the code b[5:0] and with vctl. osc swings rail to rail. `en` = 0 stops the ring with osc low. |
+| lq_ring | vdd vss en vctl ib b0 b1 b2 b3 b4 b5 osc | Frequency rises with the code b[5:0] and with vctl. osc swings rail to rail. `en` = 0 stops the ring with osc low and holds its filtered mirror gate at the ib pin, so the ring starts at its settled current when `en` rises. |
 | lq_duty | vdd vss osc ib t0 t1 t2 t3 t4 t5 t6 ck ckb | t[5:0] is binary with 32 at mid-scale (no correction), and a higher code lengthens ck's high time. `t6` = 1 doubles the step and is set below a 900 MHz ring. |
 | lq_div2 | vdd vss ck ckb rstb i ib q qb itap | Static master-slave latches, with Q lagging I by 90°. Each output drives its buffer and one identical tap inside the cell. `itap` is the I tap's output, which clocks lq_ndiv, and the three other taps are dummies (design review, R12). |
 | lq_obuf | vdd vss a y | Non-inverting, drives 250 fF. |

@@ -31,6 +31,7 @@ table lists them with the part of the model that each one sets.
 | lpf.csv | filter characterisation | R, C1, C2 (C2 with the pump and ring attached) |
 | delays.csv | delay characterisation | ring edge to fb at the flops (fb_n6, fb_n12, linear in N between them), reference pin to refs (ref_refs), PFD reset (pfd_reset) |
 | corner.csv | model bench | supply, temperature and the three park levels from the ring bench |
+| ring_start.csv | ring start characterisation | the ring's frequency over its settled frequency by time since ring_en, after a power-up in the sequencer's order; 1 after the table |
 | noise.csv, noise_params.csv | noise characterisation | one-sided noise densities and the ring's sensitivities |
 
 A missing or unreadable file, a row of the wrong length, a cell that is not a number, codes other
@@ -126,7 +127,8 @@ prescaler's state changes on every ring rising edge while pre_en is high and hol
 low. The quadrature error, the I-to-Q lag less 90 degrees, rises by 0.4 degrees a trim step (0.8
 with t6) as it does on transistors, and crosses zero within 10 steps of mid-scale, drawn from the
 seed. dec is high while the error is positive, 1 ns after each cmp_clk rise.
-`edge_errors()` pairs every reference edge since release with the nearest feedback edge within half
+From ring_en's rise the ring's frequency is its table's times the start curve of ring_start.csv,
+one factor a step of at most 10 ns. `edge_errors()` pairs every reference edge since release with the nearest feedback edge within half
 a period, giving nan where none lies there.
 
 ## 9. The model bench
@@ -142,6 +144,7 @@ writes.
 | pump | `blockchar.pump` | pump_table.csv, pump_charge.csv |
 | lpf | `blockchar.lpf` | lpf.csv |
 | delays | `blockchar.delays` | delays.csv |
+| start | `blockchar.ring_start`, code 32 parked, from a power-up with ring_en T_BIAS after en | ring_start.csv |
 
 The noise run does not wait for the ring table. `noisechar.lock_point` finds the band nearest
 1200 MHz at vdd / 2 and the control that gives 1200 MHz in it by single-code runs, and the noise

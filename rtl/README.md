@@ -57,7 +57,7 @@ run = 1, so the sequence starts without a register write.
 | state | outputs | leaves |
 |---|---|---|
 | OFF | en, ring_en and rstb low, park high | to BIAS when run is set |
-| BIAS | en high | after 100 cycles (2.0 us), to RING |
+| BIAS | en high | after 150 cycles (3.0 us), to RING |
 | RING | ring_en high | after 25 cycles (0.5 us), to SEARCH, loading N |
 | SEARCH | the band search drives b, pk_lo, pk_hi, pre_en and itrim | to LOCKWAIT on success (park and rstb released on one reference edge), or to FAIL on cal_fail |
 | LOCKWAIT | released, pre_en high for the lock detector | to TRIM on lock, or a failed try after 1024 cycles (20.5 us) without lock or on loss of lock |
