@@ -96,7 +96,7 @@ end
 setplot const
 
 * ---- binary search of t[5:0] from the comparator, mid-scale first
-* A low dec clears the trial bit and a high one keeps it, as lq_qtrim does.
+* A high dec (Q lags I by more than 90 degrees) clears the trial bit, as lq_qtrim does.
 let code = 32
 let bit = 5
 * Each decision is read 4 ns after its clock edge (at ss the comparator takes over 1 ns), and
@@ -111,7 +111,7 @@ tran 10p 343n
 while bit >= 0
   let n = length(v(dec))
   let dv = v(dec)[n-1]
-  if dv < th
+  if dv > th
     let code = code - 2^bit
   end
   let bit = bit - 1

@@ -514,6 +514,12 @@ The following table lists the findings in the order of the reviews.
      - Injector into vss, weaker pull-up.
      - ``powerup`` rows, five points.
      - Fixed: su 5 to 9 mV (powerup bench, 23 December 2026, 01:45 UTC).
+   * - P2, the quadrature trim's keep rule against the transistors' sense
+     - lq_qtrim kept the bit on a high dec (Q lagging past 90°): t ran to 0 or 63, 24.4 to 27.2° at tt.
+     - high
+     - Keep on a low dec.
+     - ``test_qtrim_rule``, quad and logic benches.
+     - Fixed: 0.38, 1.08, 0.36° (quad bench, 00:32 to 01:38 UTC).
    * - P3, ring far below its frequency in the first search
      - gf charged through RF and ib_ring slewed: 152.5 MHz against 585.7 in the first window at tt.
      - high

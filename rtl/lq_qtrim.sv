@@ -37,9 +37,9 @@ module lq_qtrim (
   logic       saw_high;
   logic       saw_low;
 
-  // dec high: the error is still positive, so the crossing lies above the trial
+  // dec high: Q lags I by more than 90 degrees, so the crossing lies below the trial
   assign bit_mask = 6'd1 << bit_index;
-  assign kept     = dec ? (code | bit_mask) : code;
+  assign kept     = dec ? code : (code | bit_mask);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

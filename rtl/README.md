@@ -135,10 +135,13 @@ most cycles and never completes 128 quiet cycles, so it gets no lock flag.
 ## 6. Quadrature trim
 
 The trim runs once lock is detected. t6 is set when N < 9 (a ring below 900 MHz), and t[5:0]
-starts at 32. Each of six decisions sets a trial bit, waits 5 cycles for the detector, clocks the
-comparator for one cycle and reads `dec` 3 cycles later. A high `dec` keeps the bit. The code
-saturates at 0 or 63 by construction, and trim_fail is raised when the six decisions were all
-equal, that is, when the comparator never flipped.
+starts at 32. A higher t[5:0] delays Q against I, and `dec` is high when Q lags I by more than
+90 degrees. Each of six decisions sets a trial bit, waits 5 cycles for the detector, clocks the
+comparator for one cycle and reads `dec` 3 cycles later. A low `dec` keeps the bit and a high
+`dec` clears it. The quad bench's search takes the same rule, and a unit test
+(`tests/unit/test_qtrim_rule.py`) runs `lq_qtrim` in Icarus against it. The code saturates at 0
+or 63 by construction, and trim_fail is raised when the six decisions were all equal, that is,
+when the comparator never flipped.
 
 ## 7. Registers
 
@@ -198,7 +201,7 @@ a case and the figures `failures` and `unknown_outputs`. The cases are listed be
 | end_of_bank_kept_low, end_of_bank_cal_fail_low | tt tables at N = 6, ring scaled by 1.42577 or 1.42937: the target below code 0 by 9 or 10 counts, more than half a step; the first is the last count that rule 3 keeps (code 0, lock), the second one count past it (cal_fail after the counts at pk_hi and pk_lo, no release) |
 | end_of_bank_kept_high, end_of_bank_cal_fail_high | the same at code 63, ss tables at N = 12, ring scaled by 0.92807 or 0.92677 (12 or 13 counts short) |
 | dead_ring | no prescaled edge: cal_fail within 5 us of reset release, no hang |
-| stuck_comparator_high, _low | trim_fail, t saturated at 63 or 0, lock kept |
+| stuck_comparator_high, _low | trim_fail, t saturated at 0 or 63, lock kept |
 | cycle_slip_relock | a removed feedback edge: loss of lock, park, re-search, lock again |
 | slipping_loop_no_lock | a band out of reach (tables_slip): slips, no lock flag, the try ends by time-out |
 | three_tries_cal_fail | the same: three searches, then cal_fail |
