@@ -179,10 +179,11 @@ def characterise(env, tables, noise=True, drift=True):
         raise BenchError(f"a block bench is missing: {err}") from None
     sub = lambda name: os.path.join(env.folder, name)
     os.makedirs(tables, exist_ok=True)
-    # the noise run's chain is the longest, so its runs go first; the ring table's short drift
-    # runs come last and fill the end
+    # the noise run's chain is the longest, so its runs go first, then the ring start's one long
+    # run; the ring table's short drift runs come last and fill the end
     slots = NgspiceSlots(PROCESSES, env.path("ngspice_runs.csv"),
-                         [(sub("lock"), sub("noise")), (sub("pump"), sub("lpf"), sub("delays"))],
+                         [(sub("lock"), sub("noise")),
+                          (sub("start"), sub("pump"), sub("lpf"), sub("delays"))],
                          NOISE_RESERVE if noise else 0)
 
     def ring_table():

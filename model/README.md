@@ -152,7 +152,7 @@ characterisation starts there while the other runs go on beside it. The bench pr
 and control beside the band and control that the search chooses at ratio 24 from the full table.
 
 All ngspice runs share one pool of four processes. A free process goes first to the noise run,
-then to the pump, filter and delay runs, and last to the ring table. Until the noise run ends, one
+then to the ring start, pump, filter and delay runs, and last to the ring table. Until the noise run ends, one
 process is kept for it whenever none of its own runs is going, so that its chain of short runs is
 not held up behind long ones, and no process stands idle while the chain waits on its own runs.
 Each run's folder, deck and times are logged in `ngspice_runs.csv`. The bench prints which runs
