@@ -504,8 +504,10 @@ def split_generator(name):
 # Ring: operating point, free runs, kicks, frozen points
 # -----------------------------------------------------------------------------
 def op_deck(env, ring, code, vctl):
-    """lq_bias into the stopped ring, and lq_lpf across a small drop: ib_ring, R, and the bias
-    gates at the control and nudged by +-DV_CTL."""
+    """lq_bias into the ring held at its operating point, and lq_lpf across a small drop:
+    ib_ring, R, and the bias gates at the control and nudged by +-DV_CTL.
+
+    The ring's en is high, as in lock: with en low its start-up bypass shorts the gate filter."""
     inner = " ".join(ring.ports[len(RING_PORTS):])
     prints = "i(Vib) i(Vr) " + " ".join(f"v({n})" for n in ring.biases)
     lines = [f"* lepus-quad noise: operating point", f".include {env.header}",
@@ -513,7 +515,7 @@ def op_deck(env, ring, code, vctl):
              "xbias vdd 0 vdd ibcp ibring ibduty vpark 0 0 lq_bias",
              "Vcp ibcp 0 0.7", "Vdu ibduty 0 0.7", "Vib ibring ib 0",
              f"Vctl vctl 0 {vctl:.6f}"] + code_lines(env.vdd, code)
-    lines += [f"xring vdd 0 0 vctl ib b0 b1 b2 b3 b4 b5 osc {inner} lq_ring_probe",
+    lines += [f"xring vdd 0 vdd vctl ib b0 b1 b2 b3 b4 b5 osc {inner} lq_ring_probe",
               "xlpf rv rc 0 lq_lpf", f"Vr rv 0 {vctl:.6f}", f"Vc rc 0 {vctl - 0.01:.6f}"]
     lines += [".control", "set numdgt=12", "op", "echo @ 0 base", f"print {prints}"]
     for sign in (+1, -1):
@@ -684,9 +686,10 @@ def ring_frozen(env, ring, folder, states):
 
 
 def bias_deck(env, ring, code, vctl, weights):
-    """lq_bias into the stopped ring; the output w is the ring's frequency change from its bias
-    gates, rad/s, weighted by the gates' sensitivities from the kicks. A twin ring fed by a
-    noiseless copy of the same current gives the gain w2 per ampere entering a ring."""
+    """lq_bias into the ring at its operating point (en high, so its gate filter is in place);
+    the output w is the ring's frequency change from its bias gates, rad/s, weighted by the
+    gates' sensitivities from the kicks. A twin ring fed by a noiseless copy of the same current
+    gives the gain w2 per ampere entering a ring."""
     inner = ring.ports[len(RING_PORTS):]
     weighted = " + ".join(f"({weights[g]:.6e}) * v({g})" for g in ring.biases)
     twin = " + ".join(f"({weights[g]:.6e}) * v({g}_2)" for g in ring.biases)
@@ -695,10 +698,10 @@ def bias_deck(env, ring, code, vctl, weights):
              "xbias vdd 0 vdd ibcp ibring ibduty vpark 0 0 lq_bias",
              "Vcp ibcp 0 0.7", "Vdu ibduty 0 0.7", "Vib ibring ib 0",
              f"Vctl vctl 0 {vctl:.6f}"] + code_lines(env.vdd, code)
-    lines += [f"xring vdd 0 0 vctl ib b0 b1 b2 b3 b4 b5 osc {' '.join(inner)} lq_ring_probe",
+    lines += [f"xring vdd 0 vdd vctl ib b0 b1 b2 b3 b4 b5 osc {' '.join(inner)} lq_ring_probe",
               f"Bw w 0 V = {weighted}",
               "F2 vdd ib2 Vib 1", "Iinj 0 ib2 dc 0 ac 1",
-              f"xring2 vdd 0 0 vctl ib2 b0 b1 b2 b3 b4 b5 osc2 "
+              f"xring2 vdd 0 vdd vctl ib2 b0 b1 b2 b3 b4 b5 osc2 "
               f"{' '.join(n + '_2' for n in inner)} lq_ring_probe",
               f"Bw2 w2 0 V = {twin}"]
     lines += [".control", "set filetype=ascii", "set numdgt=12", "ac lin 1 1 1",

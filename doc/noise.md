@@ -51,7 +51,7 @@ density becomes the ring's phase density as kib² S_ib / f². The pump's density
 ### 3.1 Impulse sensitivity
 
 The ring is simulated with an ideal ib equal to `lq_bias`'s ib_ring at this point (measured by an
-operating point of `lq_bias` into the stopped ring). Each kick transient holds a quiet ring and,
+operating point of `lq_bias` into the ring held at its operating point). Each kick transient holds a quiet ring and,
 beside it, one identical ring for each node that is kicked, so that every difference between them
 shares the same time steps and the same slow settling. The kicked nodes are the stage node `n1`
 and the inner nodes of the stage that drives it (the starvers' drains and the node between the
@@ -101,7 +101,8 @@ The starvers' gates are held in the frozen runs, so the noise of the ring's own 
 legs is taken apart. The same frozen runs give the slope of each held node's current against each
 bias gate (±1 mV), and the mean of Γ times that slope, summed over the stage's nodes and times 3,
 is the angular frequency change per volt on that gate, K_g. A `.noise` run of `lq_bias` into the
-stopped ring (enable low, the bias network at its own operating point) then has as its output
+ring at its operating point (enable high, as in lock, so that its gate filter is in place; enable
+low closes the filter's start-up bypass) then has as its output
 Σ K_g · v(g). The part of it from the ring's devices, over (2π f)², is added to the ring's phase
 density; the part from `lq_bias`'s devices is the ib_ring source (section 4).
 
@@ -113,7 +114,7 @@ tt, before the inner nodes were kicked (the starvers' currents taken into `n1` a
 
 ## 4. Ring bias current
 
-`lq_bias` drives the stopped ring's ib input through a 0 V source, the ring's own ib diode being
+`lq_bias` drives the ring's ib input through a 0 V source, the ring's own ib diode being
 its load, in the `.noise` run of section 3.4. A twin of the ring, fed by a noiseless copy of the
 same current (a current-controlled source), takes an ac current at its ib input and gives the gain
 from a current entering the ring to the weighted output. The bias devices' contribution to the
