@@ -32,6 +32,7 @@ DRIFT_CODES = (0, 10, 22, 40, 63)
 DRIFT_VCTLS = (0.5, 0.9, 1.3)
 DRIFT_ENDS  = ((1.71, -40.0), (1.71, 105.0), (1.89, -40.0), (1.89, 105.0))
 DFDIB_CODES = (0, 32, 63)
+F_RANGE     = (600.0, 1200.0)  # ring range, MHz
 
 
 class MeasureError(RuntimeError):
@@ -436,8 +437,17 @@ def measure(env, folder, codes=CODES, drift=True, jobs=JOBS, dfdib=True):
     figs["vpark_v"] = vpark
     figs["vpark_lo_v"] = park["vpark_lo"]
     figs["vpark_hi_v"] = park["vpark_hi"]
-    for c, name in ((codes[0], "f0_park_mhz"), (codes[-1], "f63_park_mhz")):
-        figs[name] = float(PchipInterpolator(VCTLS, [f[v][c] for v in VCTLS])(vpark))
+    def at_park(c):
+        return float(PchipInterpolator(VCTLS, [f[v][c] for v in VCTLS])(vpark))
+
+    figs["f0_park_mhz"] = at_park(codes[0])
+    figs["f63_park_mhz"] = at_park(codes[-1])
+
+    # End bands at the park level, in steps beyond the range's ends
+    if codes[0] == 0 and 1 in codes:
+        figs["park_low_steps"] = (F_RANGE[0] - at_park(0)) / (at_park(1) - at_park(0))
+    if codes[-1] == 63 and 62 in codes:
+        figs["park_high_steps"] = (at_park(63) - F_RANGE[1]) / (at_park(63) - at_park(62))
     if drift:
         spreads, slow_k, fast_k, gains = [], {}, {}, []
         for c in dcodes:

@@ -42,11 +42,12 @@ The following table lists the findings in the order of the reviews.
      - A range of 470 to 1570 MHz at tt, so that f(63, 0.9 V) ≥ 1200 MHz plus one step at ss and
        f(0, 0.9 V) ≤ 600 MHz less one step at ff. Step ratio ≤ 2.0 on the schematic, and the
        drawn bank re-based on its own extraction.
-     - Ring bench at tt, ss and ff printing ``f0_park_mhz`` and ``f63_park_mhz`` beside the range
-       rows. Range and step rows on the extracted ring.
+     - Ring bench at tt, ss and ff, rows ``park_reach_low`` and ``park_reach_high`` (the end bands
+       at the park level, in steps beyond 600 and 1200 MHz). Range and step rows on the extracted
+       ring.
      - Ring rows met on the schematic. f(63) at the park level is 1273 MHz at ss, above 1200 MHz
        plus one step, and f(0) at the park level is 617 MHz at ff against about 583 MHz asked, so
-       the parked margin at ff stays open (``r1_ff_park_margin``) while ``range_low`` holds at 555.3
+       the parked margin at ff stays open (``park_reach_low``) while ``range_low`` holds at 555.3
        MHz (ring bench, 20 December 2026, 17:44 to 18:02 UTC). The extracted ring is open (issue
        'Ring layout').
    * - R2, loop gain spreads 1.7 to 1 through Icp·R
@@ -474,7 +475,7 @@ The following table lists the findings in the order of the reviews.
      - Re-centre the bank about 6 % lower at ff, or state the range at the real vpark; the end rule
        stays behind the hold limit of B1.
      - The ring bench's ``f0_park_mhz`` and ``f63_park_mhz`` at every corner, and the crossing runs.
-     - Open, listed as ``r1_ff_park_margin``, ``ring_centring`` and ``ring_range_ff_hot``.
+     - Open, listed as ``park_reach_low``, ``ring_centring`` and ``ring_range_ff_hot``.
    * - B4, κ normalised by the park count misreads the gain near pk_lo
      - With lock below vpark the count at vpark exceeds the lock frequency's by up to about 4.5 %,
        so itrim raises Icp by as much, and with the local slope 1.2 times the chord below the park
