@@ -52,7 +52,7 @@ XMPB     fd    fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    nf=1 a
 XMPB2    sx    fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- summing diode and starver references
-XMPS     sx    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ 2 starver units: stages run at 30x the sum
+XMPS     sx    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ 2 starver units: stages run at 27x the sum
 XMPM     vn    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ copy to the NMOS side
 XMNS     vn    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
@@ -60,22 +60,22 @@ XMNS     vn    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=1 a
 * All three stages have the NAND's series pull-down, so each node weighs the same per fF.
 * Starvers and switches have two fingers: the shared drain halves the charge each
 * internal node dumps when its switch turns on.
-XPA0     pA    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=60 mult=60 $ PMOS starver
+XPA0     pA    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=54 mult=54 $ PMOS starver
 XPA1     n1    n3    pA    vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=6 mult=6 $ switch
 XNA1     n1    n3    qA    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6 $ series pair
 XNA2     qA    vdd   nA    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6 $ tied on: the NAND's pull-down
-XNA0     nA    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=60 mult=60 $ NMOS starver
-XPB0     pB    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=60 mult=60
+XNA0     nA    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=54 mult=54 $ NMOS starver
+XPB0     pB    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=54 mult=54
 XPB1     n2    n1    pB    vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=6 mult=6
 XPB2     n2    en    pB    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0 holds n2 high
 XNB1     n2    n1    qB    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6
 XNB2     qB    en    nB    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6 $ en
-XNB0     nB    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=60 mult=60
-XPC0     pC    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=60 mult=60
+XNB0     nB    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=54 mult=54
+XPC0     pC    sx    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=54 mult=54
 XPC1     n3    n2    pC    vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=6 mult=6
 XNC1     n3    n2    qC    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6
 XNC2     qC    vdd   nC    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 m=6 mult=6 $ tied on: the NAND's pull-down
-XNC0     nC    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=60 mult=60
+XNC0     nC    vn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 m=54 mult=54
 Cw1      n1    vss   40f $ wire estimate
 Cw2      n2    vss   40f $ wire estimate
 Cw3      n3    vss   40f $ wire estimate
@@ -213,7 +213,7 @@ XNE56_2  a56_2 h56   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 a
 *   relu(m - 24) = [m>=24] m[2:0] + [m>=32] (8 m3 + 8) + [m>=48] 16
 *   relu(m - 42) = [m>=42] m0 + [m>=44] (2 + 2 m1) + [m>=48] (4 + 4 m2 + 8 m3)
 *   relu(m - 55) = [m>=56] (1 + m0 + 2 m1 + 4 m2)
-* Elements and their units, 176 in all, besides 2 fixed units a node:
+* Elements and their units, 176 in all, besides the fixed gate capacitance of each node:
 *   element             units   n1  n2  n3     element             units   n1  n2  n3
 *   L0 bit 0                1    1   0   0     L42 bit 0               2    0   0   2
 *   L0 bit 1                2    2   0   0     L44 bit 1               4    0   0   4
@@ -317,7 +317,12 @@ XC44     n2    c44  sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 XS44     c44   g56   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ L56 base
 XC45     n3    c45  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XS45     c45   g56   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L56 base
-XCX1     n1    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 $ fixed: MIM in the node's fixed part holds the span over the MIM corner
-XCX2     n2    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-XCX3     n3    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+* The fixed part of each node is gate capacitance, which the MIM corner does not move: it
+* holds f(63) up at ss and f(0) down at ff, where the bank's MIM is +22 % and -19 %.
+XCN1     vss   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fixed: about 18 fF with the PMOS over the swing
+XCP1     vdd   n1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCN2     vss   n2    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCP2     vdd   n2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCN3     vss   n3    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCP3     vdd   n3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=1    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends lq_ring

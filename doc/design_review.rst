@@ -6,7 +6,7 @@ This document holds in one table every finding of the design reviews of lepus-qu
 first review of the plan (R1 to R15), the second review of the plan (S1 to S3), the review of the
 first-cut netlists and benches (D1 to D17), the review of the revised plan (E1 to E3) and the
 review of the band search's end-of-bank rule (B1 to B9), with the faults found after landing, at
-power-up and in the quadrature trim (P1 to P3). Each row
+power-up, in the quadrature trim and at the range's end (P1 to P4). Each row
 gives the failing case with its numbers, its severity, the fix or the reason for none, the test or
 run that covers it, and where the finding stands.
 
@@ -45,11 +45,9 @@ The following table lists the findings in the order of the reviews.
      - Ring bench at tt, ss and ff, rows ``park_reach_low`` and ``park_reach_high`` (the end bands
        at the park level, in steps beyond 600 and 1200 MHz). Range and step rows on the extracted
        ring.
-     - Ring rows met on the schematic. f(63) at the park level is 1273 MHz at ss, above 1200 MHz
-       plus one step, and f(0) at the park level is 617 MHz at ff against about 583 MHz asked, so
-       the parked margin at ff stays open (``park_reach_low``) while ``range_low`` holds at 555.3
-       MHz (ring bench, 20 December 2026, 17:44 to 18:02 UTC). The extracted ring is open (issue
-       'Ring layout').
+     - Ring rows met on the schematic. At the park level f(0) at ff is 572.9 MHz, 1.43 steps below
+       600 MHz, and f(63) at ss 1245.5 MHz, 2.11 steps above 1200 MHz (ring.measure in the tables
+       runs of 23 December 2026, 12:21 UTC). The extracted ring is open (issue 'Ring layout').
    * - R2, loop gain spreads 1.7 to 1 through Icp·R
      - A beta-multiplier pump current gives Icp·R ∝ 1/(µR), which is ×1.29 at ss and ×0.77 at
        ff. With κ within ±15 % the bandwidth reaches 4.8 MHz at ss and 1.99 MHz at ff.
@@ -333,8 +331,8 @@ The following table lists the findings in the order of the reviews.
      - Those rows.
      - Handled. Every block's shortest bench ran at four crossings (doc/crossings.md). lq_pfd,
        lq_qdet, lq_cmp and lq_cp were mended; the cases still missed are listed
-       (``ring_range_ff_hot``, ``park_crossings``, ``duty_skew``, ``duty_reach``,
-       ``obuf_rise_fall``, ``cp_static_offset``).
+       (``park_crossings``, ``duty_skew``, ``duty_reach``, ``obuf_rise_fall``,
+       ``cp_static_offset``). f(0, 0.5 V) at ff, 1.89 V, 105 C is 575.1 MHz, within the range.
    * - D11, the loop's time step differs from its preset search's
      - The loop runs at 20 ps (42 steps a 1.2 GHz cycle) and the preset search at 10 ps. Trap's
        frequency error then differs by about 0.14 %, about 26 mV of control at ss, which is part
@@ -475,7 +473,8 @@ The following table lists the findings in the order of the reviews.
      - Re-centre the bank about 6 % lower at ff, or state the range at the real vpark; the end rule
        stays behind the hold limit of B1.
      - The ring bench's ``f0_park_mhz`` and ``f63_park_mhz`` at every corner, and the crossing runs.
-     - Open, listed as ``park_reach_low``, ``ring_centring`` and ``ring_range_ff_hot``.
+     - Park margin fixed (``park_reach_low`` 1.43 steps at ff), and f(0, 0.5 V) at ff, 1.89 V,
+       105 C is 575.1 MHz; ``ring_centring`` open.
    * - B4, κ normalised by the park count misreads the gain near pk_lo
      - With lock below vpark the count at vpark exceeds the lock frequency's by up to about 4.5 %,
        so itrim raises Icp by as much, and with the local slope 1.2 times the chord below the park
@@ -527,3 +526,9 @@ The following table lists the findings in the order of the reviews.
      - RF bypassed while en is low, bias bypass a transmission gate, T_BIAS 3 µs.
      - ``start_ring_window``, ``lock_time``.
      - Fixed: within 0.12 % (start bench, 02:05 UTC).
+   * - P4, code 0 at ff kept by the reach rule alone
+     - At ff f(0) at the park level was 617 MHz, so N = 6 locked within 0.23 % of the reach rule's edge.
+     - high
+     - Fixed part of each node as gate capacitance, 54 starver units.
+     - ``park_reach_low``, ``park_reach_high``.
+     - Fixed: 1.43 steps below 600 MHz at ff.

@@ -220,22 +220,22 @@ async def end_of_bank(dut, corner, scale, ndiv, end, kept):
 
 @case
 async def end_of_bank_kept_low(dut):
-    await end_of_bank(dut, "tt", 1.42577, 6, 0, True)
+    await end_of_bank(dut, "tt", 1.51748, 6, 0, True)
 
 
 @case
 async def end_of_bank_cal_fail_low(dut):
-    await end_of_bank(dut, "tt", 1.42937, 6, 0, False)
+    await end_of_bank(dut, "tt", 1.52133, 6, 0, False)
 
 
 @case
 async def end_of_bank_kept_high(dut):
-    await end_of_bank(dut, "ss", 0.92807, 12, 63, True)
+    await end_of_bank(dut, "ss", 0.94740, 12, 63, True)
 
 
 @case
 async def end_of_bank_cal_fail_high(dut):
-    await end_of_bank(dut, "ss", 0.92677, 12, 63, False)
+    await end_of_bank(dut, "ss", 0.94580, 12, 63, False)
 
 
 @case

@@ -108,9 +108,9 @@ The rules are those of `model/search.py`, which the model uses for its figures.
 The fraction 0.65 in rule 3 comes from the design review of the band search's end rule. At 1.8 V,
 with the park levels at 0.7, 0.9 and 1.1 V, it keeps the lock control at or above about 0.77 V at
 code 0 and at or below about 1.05 V at code 63, which leaves the reach to 0.5 V or 1.3 V for 4 % of
-drift and one count at the planned kappa. At ff (1.89 V, -40 C) rule 3 keeps code 0 at N = 6,
-whose count at the park level exceeds the target by more than half a step, as the failure note
-`doc/failures/ring-ff-search-ratio12.md` describes.
+drift and one count at the planned kappa. The ring's end bands lie at least one step beyond 600
+and 1200 MHz at the park level at every corner (rows park_reach_low and park_reach_high), so at N = 6
+and 12 the SAR ends inside the bank and rule 3 decides only for a ring off its tables.
 
 A search takes about 445 cycles (8.9 us) when the SAR's last trial leaves c+1 counted, and one
 more count (0.94 us) when it does not. A target beyond an end band also raises cal_fail only
@@ -198,8 +198,8 @@ a case and the figures `failures` and `unknown_outputs`. The cases are listed be
 |---|---|
 | lock_tt_n6 .. lock_ff_n12 | lock at N = 6, 9 and 12 at each corner's tables: lock flag, feedback edges within 50 ps, the search's decisions by the model's rules on the logic's own counts, counts within one of the model's ring edges, band within one of the model's search, trim at the crossing |
 | cal_fail_above_bank, cal_fail_below_bank | a target beyond code 63 or below code 0 (ring scaled by 0.6 or 1.6): cal_fail, no release |
-| end_of_bank_kept_low, end_of_bank_cal_fail_low | tt tables at N = 6, ring scaled by 1.42577 or 1.42937: the target below code 0 by 9 or 10 counts, more than half a step; the first is the last count that rule 3 keeps (code 0, lock), the second one count past it (cal_fail after the counts at pk_hi and pk_lo, no release) |
-| end_of_bank_kept_high, end_of_bank_cal_fail_high | the same at code 63, ss tables at N = 12, ring scaled by 0.92807 or 0.92677 (12 or 13 counts short) |
+| end_of_bank_kept_low, end_of_bank_cal_fail_low | tt tables at N = 6, ring scaled by 1.51748 or 1.52133: the target below code 0 by 10 or 11 counts, more than half a step; the first is the last count that rule 3 keeps (code 0, lock), the second one count past it (cal_fail after the counts at pk_hi and pk_lo, no release) |
+| end_of_bank_kept_high, end_of_bank_cal_fail_high | the same at code 63, ss tables at N = 12, ring scaled by 0.94740 or 0.94580 (13 or 14 counts short) |
 | dead_ring | no prescaled edge: cal_fail within 5 us of reset release, no hang |
 | stuck_comparator_high, _low | trim_fail, t saturated at 0 or 63, lock kept |
 | cycle_slip_relock | a removed feedback edge: loss of lock, park, re-search, lock again |
