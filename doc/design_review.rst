@@ -46,8 +46,8 @@ The following table lists the findings in the order of the reviews.
        at the park level, in steps beyond 600 and 1200 MHz). Range and step rows on the extracted
        ring.
      - Ring rows met on the schematic. At the park level f(0) at ff is 572.9 MHz, 1.43 steps below
-       600 MHz, and f(63) at ss 1245.5 MHz, 2.11 steps above 1200 MHz (ring.measure in the tables
-       runs of 23 December 2026, 12:21 UTC). The extracted ring is open (issue 'Ring layout').
+       600 MHz, and f(63) at ss 1245.5 MHz, 2.11 steps above 1200 MHz (ring bench in CI, 23
+       December 2026, 13:13 UTC). The extracted ring is open (issue 'Ring layout').
    * - R2, loop gain spreads 1.7 to 1 through Icp·R
      - A beta-multiplier pump current gives Icp·R ∝ 1/(µR), which is ×1.29 at ss and ×0.77 at
        ff. With κ within ±15 % the bandwidth reaches 4.8 MHz at ss and 1.99 MHz at ff.
@@ -531,4 +531,4 @@ The following table lists the findings in the order of the reviews.
      - high
      - Fixed part of each node as gate capacitance, 54 starver units.
      - ``park_reach_low``, ``park_reach_high``.
-     - Fixed: 1.43 steps below 600 MHz at ff.
+     - Fixed: 1.43 steps below 600 MHz at ff (CI, 13:13 UTC).

@@ -24,39 +24,40 @@ each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devic
 ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
 and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
 are named in the last column: "CI" is the clean-clone run of `.ci/run` with an empty HOME started
-on 21 Dec 2026 at 09:21 UTC (commit 6ceb7ef); other times are `signoff sim` runs of the same
+on 23 Dec 2026 at 13:13 UTC (commit 124d75b); other times are `signoff sim` runs of the same
 cells.
 
 | row | figure | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|---|
-| range_low | ring.f_low_mhz | <= 600 MHz | 400.4 | 285.1 | 555.3 | met | CI |
-| range_high | ring.f_high_mhz | >= 1200 MHz | 1775 | 1343 | 2343 | met | CI |
-| band_overlap | ring.overlap_steps | >= 0.333 | 1.983 | 1.139 | 3.054 | met | CI |
-| step_ratio | ring.step_ratio | <= 2.2 | 2.017 | 2.040 | 2.127 | met | CI |
-| ring_duty | ring.duty_err_pct | <= 5 % | 2.307 | 1.473 | 2.064 | met | CI |
-| hold_margin (project) | ring.hold_margin_pct | >= 0 % | -0.61 | -1.33 | -1.98 | missed (pending) | CI |
-| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.234 to 3.360 | 3.282 to 3.527 | 3.053 to 3.218 | met | CI |
-| phase_margin | model.pm_min_deg | >= 55 deg | 66.87 | 65.79 | 66.04 | met | CI |
-| jitter | model.jitter_ps | <= 14 ps | 8.36 | 5.91 | 10.95 | met | CI |
-| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.839 to 0.932 | 0.738 to 0.924 | 0.830 to 0.975 | met | CI |
-| lock_time | model.lock_us | <= 20 us | 13.34 | 13.70 | 13.32 | met | CI |
+| range_low | ring.f_low_mhz | <= 600 MHz | 374.8 | 270.2 | 512.8 | met | CI |
+| range_high | ring.f_high_mhz | >= 1200 MHz | 1700 | 1321 | 2185 | met | CI |
+| band_overlap | ring.overlap_steps | >= 0.333 | 2.215 | 1.306 | 3.362 | met | CI |
+| step_ratio | ring.step_ratio | <= 2.2 | 1.927 | 2.136 | 2.056 | met | CI |
+| ring_duty | ring.duty_err_pct | <= 5 % | 2.587 | 1.727 | 2.201 | met | CI |
+| hold_margin (project) | ring.hold_margin_pct | >= 0 % | -0.674 | -3.142 | 0.150 | missed at tt and ss (pending) | CI |
+| park_reach_low / _high (project) | ring.park_low_steps / park_high_steps | >= 1 step | 13.88 / 15.99 | 30.63 / 2.107 | 1.432 / 30.2 | met | CI |
+| bandwidth_low / _high | model.bw_min_mhz / bw_max_mhz | 2 to 4.5 MHz | 3.252 to 3.406 | 3.540 to 3.678 | 3.017 to 3.172 | met | CI |
+| phase_margin | model.pm_min_deg | >= 55 deg | 66.85 | 65.47 | 65.99 | met | CI |
+| jitter | model.jitter_ps | <= 14 ps | 8.34 | 6.58 | 11.33 | met | CI |
+| lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.857 to 0.930 | 0.819 to 0.894 | 0.883 to 1.001 | met | CI |
+| lock_time | model.lock_us | <= 20 us | 14.26 | 14.72 | 14.26 | met | CI |
 | pump_trim_law (project) | model.pump_trim_ratio (tt only) | 2.59 to 3.16 | 2.807 | (2.785) | (2.821) | met | CI |
 | quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met | CI |
-| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.473 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, three attempts in doc/attempts/) | CI; ss and ff: `signoff sim quad --corner ss --samples 10`, 23 Dec 2026, 11:48 to 12:21 UTC, and `--corner ff`, 12:20 to 12:42 UTC |
+| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, three attempts in doc/attempts/) | CI |
 | duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
-| duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.83 | 1.624 | 0.635 | met | CI; ss and ff: as above |
-| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -87.25 | -83.28 | -86.86 | met | CI |
-| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -83.54 | - | - | met (tt only) | CI |
-| loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 2.73 | 12.32 | 0.75 | met | CI |
+| duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.834 | 1.624 | 0.635 | met | CI |
+| ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -86.40 | -82.37 | -86.26 | met | CI |
+| ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -83.77 | - | - | met (tt only) | CI |
+| loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 1.35 | 8.49 | 4.84 | met | CI |
 | loop_count / loop_correction (project) | loop.lock_count_ok / correction_sign_ok | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | CI |
-| model_agreement | loop.step_err_pct | <= 20 % | 9.08 | 9.14 | 10.52 | met | CI |
-| power | loop.power_mw (tt only) | <= 18 mW | 9.48 | - | - | met | CI |
+| model_agreement | loop.step_err_pct | <= 20 % | 8.65 | 9.80 | 7.19 | met | CI |
+| power | loop.power_mw (tt only) | <= 18 mW | 9.30 | - | - | met | CI |
 | logic_bench / logic_reset | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | - | - | met (no corner bears on them) | CI |
 | flow_route / _setup / _hold | flow.* | 0 / >= 0 / >= 0 | - | - | - | not built (pending) | - |
 
 The stretch rows are printed and gate nothing. Jitter against 10 ps is met at tt and ss and missed
-at ff (10.95 ps); quadrature after trim against 1.5 deg is met at every corner on nominal
-devices and missed under mismatch (2.47 deg, sample 10, 45 % input at 600 MHz).
+at ff (11.33 ps); quadrature after trim against 1.5 deg is met at every corner on nominal
+devices and missed under mismatch (2.93 deg at tt).
 
 ### The transistor loop (bench `loop`)
 
@@ -72,21 +73,23 @@ figures of the CI run; the bench times are its own, inside CI with the other ben
 
 | corner | preset code, vctl, itrim | phase error, last 20 cycles | settled after | count, sign | power | step error (model) | bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 39, 0.865 V, 10 | 2.73 ps | 0.595 us | 1, 1 | 9.48 mW | 9.08 % | 26.1 min |
-| ss | 59, 0.921 V, 15 | 12.32 ps | 0.755 us | 1, 1 | 8.07 mW | 9.14 % | 25.3 min |
-| ff | 22, 0.938 V, 5 | 0.75 ps | 0.575 us | 1, 1 | 11.26 mW | 10.52 % | 29.8 min |
+| tt | 43, 0.873 V, 8 | 1.35 ps | 0.595 us | 1, 1 | 9.30 mW | 8.65 % | 28.7 min |
+| ss | 61, 0.859 V, 15 | 8.49 ps | 0.655 us | 1, 1 | 7.93 mW | 9.80 % | 28.4 min |
+| ff | 26, 0.977 V, 4 | 4.84 ps | 0.615 us | 1, 1 | 11.03 mW | 7.19 % | 29.8 min |
 
 The settling run ended at 3 us until 21 Dec 2026 (3.62, 5.96 and 0.86 ps at tt, ss and ff, loop
 bench runs of 20 Dec 2026, 22:14 to 22:47 UTC); at 2 us ss is less settled and still within the
 row by a factor of four. The model is given the ring's start-up creep, measured on a separate run
-of the ring alone at the preset (0.42, 0.85 and 0.18 % over 1.4 us at tt, ss and ff); without it
-the step error is 37.1, 72.9 and 33.7 % (`step_err_static_pct`, CI run;
+of the ring alone at the preset (0.50, 0.90 and 0.22 % over 1.4 us at tt, ss and ff); without it
+the step error is 40.2, 70.8 and 23.4 % (`step_err_static_pct`, CI run;
 doc/attempts/loop-model-agreement.md).
 
 The whole transistor settle is `make loop-settle CORNER=..`: every block on transistors from the
 same preset with the 1 ns step, 1.5 us from release. It ran at tt, ss and ff on 21 Dec 2026 from
 06:27 UTC (commit f5ce124, three runs side by side, the CI run ending beside them); the table gives
-its figures against `loop_lock`'s 50 ps, which CI judges on the settling run above.
+its figures against `loop_lock`'s 50 ps, which CI judges on the settling run above. It ran on the
+ring before the change of 23 Dec 2026 (fixed gate capacitance, 54 starver units) and has not run
+since.
 
 | corner | phase error, last 20 cycles | settled after | vctl, preset to end | power | time |
 |---|---|---|---|---|---|
@@ -111,9 +114,9 @@ at tt, ss and ff; its row is judged at tt.
 
 | corner | bandwidth | margin | jitter: all, ring, bias, pump, R, reference and dividers | lock control | lock time | drift case | run |
 |---|---|---|---|---|---|---|---|
-| tt | 3.234 to 3.360 MHz | 66.87 deg | 8.36, 7.86, 2.74, 0.60, 0.36, 0.10 ps | 0.839 to 0.932 V | 13.34 us | lock lost by 21 mV | CI |
-| ss | 3.282 to 3.527 MHz | 65.79 deg | 5.91, 5.73, 1.32, 0.56, 0.32, 0.13 ps | 0.738 to 0.924 V | 13.70 us | held, 0.108 V to spare | CI |
-| ff | 3.053 to 3.218 MHz | 66.04 deg | 10.95, 9.98, 4.46, 0.64, 0.40, 0.11 ps | 0.830 to 0.975 V | 13.32 us | no band at ratio 12 at two ends | CI |
+| tt | 3.252 to 3.406 MHz | 66.85 deg | 8.34, 7.83, 2.76, 0.67, 0.41, 0.10 ps | 0.857 to 0.930 V | 14.26 us | held, 0.081 V to spare | CI |
+| ss | 3.540 to 3.678 MHz | 65.47 deg | 6.58, 6.40, 1.38, 0.59, 0.33, 0.14 ps | 0.819 to 0.894 V | 14.72 us | held, 0.039 V to spare | CI |
+| ff | 3.017 to 3.172 MHz | 65.99 deg | 11.33, 10.30, 4.63, 0.69, 0.44, 0.11 ps | 0.883 to 1.001 V | 14.26 us | lock lost by 0.206 V (ratio 20) | CI |
 
 ### Planted faults
 
@@ -135,26 +138,21 @@ The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
-The table gives each bench's time a corner inside the CI run of 21 Dec 2026 from 09:21 UTC, where
+The table gives each bench's time a corner inside the CI run of 23 Dec 2026 from 13:13 UTC, where
 every bench shares the 8 cores with the others, against the budgets of the issue and the plan.
 
 | bench | time a corner inside CI | budget |
 |---|---|---|
-| ring | 22.4 to 27.8 min | 6 min (issue), 4 min (plan) |
-| model | 33.1 to 35.7 min | 8 min |
-| loop | 22.7 to 25.5 min | 15 min (issue), 20 min (plan) |
-| spur | 5.0 to 10.2 min a run (13 runs) | 3 min |
-| quad | 2.2 to 13.6 min a run (52 runs) | 2 min for the four cases |
-| logic | 2.4 min | 2 min |
+| ring | 10.9 to 16.5 min | 6 min (issue), 4 min (plan) |
+| model | 31.7 to 42.7 min | 8 min |
+| loop | 28.4 to 29.8 min | 15 min (issue), 20 min (plan) |
+| logic | 0.4 min | 2 min |
 
-CI's wall time is 6302 s (105 minutes) in a clean clone with an empty HOME (started 09:21 UTC,
-commit 6ceb7ef; user CPU time 672 minutes): over the 45 minutes that the issue allows and the aim
-of 30, and under CI's own limit of 120. `signoff run` took 5251 s for the rows and 1035 s for the
-four planted faults, which run after the rows on two cores each. Alone at tt the benches need
-about 525 CPU minutes for what the rows and faults ask, 66 minutes on 8 cores at best, so the
-target is out of reach with these benches after three attempts (pending row `bench_time`,
-doc/attempts/ci-time.md). The earlier runs took 101 minutes (04:49 UTC, with runs shared between
-benches, since removed: benches share no results) and over 120 (20 Dec 2026).
+CI's wall time is 4747 s (79 minutes) in a clean clone with an empty HOME (commit 124d75b):
+over the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120.
+`signoff run` took 4129 s for the rows, the quad bench's mismatch samples at ss and ff among them,
+and 608 s for the four planted faults, which run after the rows. The target is out of reach with
+these benches after three attempts (pending row `bench_time`, doc/attempts/ci-time.md).
 
 ### Open items
 
@@ -162,9 +160,9 @@ benches, since removed: benches share no results) and over 120 (20 Dec 2026).
 best figure; CI prints it after the verdict. In short: `hold_margin` (the ring's drift at a fixed
 code and control is 11 to 13 % against about 4 %), the logic's flow rows (the next issue), the
 ring's layout with its fault and the datasheet; and, as the project's own rows, the drift after
-lock, the ring's centring and its range at a hot crossing, R1's parked margin at ff, the ring's
-creep, R4's trim span, the crossings' misses (park, duty skew and reach, buffer rise over fall,
-the pump's static offset), the bench times and the jitter stretch at ff. The review table is
+lock, the ring's centring, the ring's creep, R4's trim span, the crossings' misses (park, duty
+skew and reach, buffer rise over fall, the pump's static offset), the bench times and the jitter
+stretch at ff; and the quadrature after trim under mismatch at ss with I at 600 MHz. The review table is
 [doc/design_review.rst](doc/design_review.rst), the crossings [doc/crossings.md](doc/crossings.md),
 design failures [doc/failures/](doc/failures/) and attempts at missed targets
 [doc/attempts/](doc/attempts/).

@@ -28,3 +28,11 @@ The fixed part of each node is now gate capacitance (an NMOS and a PMOS, w = 1.5
 code 0 at ff by 0.4 % and speeds code 63 at ss by 3.0 %. The six starvers go from 60 to 54 units
 (27 times the sum), which scales the ring by about 0.93 into the window that the two ends leave.
 doc/attempts/ring-park-reach.md gives each step's figures.
+
+## 4. Effect on the other rows
+
+The CI run of 23 Dec 2026 from 13:13 UTC (commit 124d75b) meets every locked row that it met
+before. The project's `hold_margin` moved from -0.61, -1.33 and -1.98 % at tt, ss and ff to
+-0.674, -3.142 and +0.150 %. The loss at ss was not traced to a band, and the row stays
+pending. Jitter at ff rose from 10.95 to 11.33 ps against 14 ps, and the model's
+drift case now holds at tt and ss and loses lock at ff by 0.206 V.
