@@ -18,8 +18,8 @@ does not reach the band that the end rule judges. The fault is the margin, not a
 From ss to ff the ring's code 0 moves 2.06 times at the park level and code 63 only 1.71 times,
 because code 0's load is nearly all MIM (+22 % at ss, -19 % at ff on the 2 um unit) while code
 63's is mostly junctions and wire. The two fixed MIM units of each node followed the MIM corner
-too. A ring scaled as a whole cannot meet both ends: f(0) one step below 600 MHz at ff asks a
-scale of 0.940 or less, and f(63) one step above 1200 MHz at ss a scale of 0.956 or more.
+too, so a ring scaled as a whole cannot put both ends one step beyond the range (the attempts
+on the ring's end bands, section 3, give the scales).
 
 ## 3. Fix
 
@@ -27,7 +27,6 @@ The fixed part of each node is now gate capacitance (an NMOS and a PMOS, w = 1.5
 18 fF over the swing, as the two MIM units were), which the MIM corner does not move. That slows
 code 0 at ff by 0.4 % and speeds code 63 at ss by 3.0 %. The six starvers go from 60 to 54 units
 (27 times the sum), which scales the ring by about 0.93 into the window that the two ends leave.
-doc/attempts/ring-park-reach.md gives each step's figures.
 
 ## 4. Effect on the other rows
 
