@@ -537,4 +537,4 @@ The following table lists the findings in the order of the reviews.
      - high
      - lq_obuf first stage four fingers; lq_duty centred over corners, wider inverters.
      - ``quad_trimmed_mismatch_corners``.
-     - Fixed: 2.738° at worst, ss, 600 MHz; tt 2.171°, ff 1.733° (quad bench, 18:11 to 19:14 UTC).
+     - Pending CI.

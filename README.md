@@ -42,10 +42,10 @@ cells.
 | lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.857 to 0.930 | 0.819 to 0.894 | 0.883 to 1.001 | met | CI |
 | lock_time | model.lock_us | <= 20 us | 14.26 | 14.72 | 14.26 | met | CI |
 | pump_trim_law (project) | model.pump_trim_ratio (tt only) | 2.59 to 3.16 | 2.807 | (2.785) | (2.821) | met | CI |
-| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met || CI, on the cells before 45565aa |
-| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.171 | 2.738 | 1.733 | met; at ss samples reach trim codes 0 and 63 (pending `duty_reach`) | signoff sim quad, 23 Dec 2026, 18:11 to 19:14 UTC, commit 45565aa's cells |
-| duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met || CI, on the cells before 45565aa |
-| duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.971 | 1.598 | 1.237 | met | signoff sim quad, 23 Dec 2026, 18:11 to 19:14 UTC, commit 45565aa's cells |
+| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met | CI |
+| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, three attempts in doc/attempts/) | CI |
+| duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
+| duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.834 | 1.624 | 0.635 | met | CI |
 | ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -86.40 | -82.37 | -86.26 | met | CI |
 | ref_spur_mismatch | same, 10 samples at tt | <= -32 dBc | -83.77 | - | - | met (tt only) | CI |
 | loop_lock_typical / loop_lock | loop.phase_err_ps (settling run) | <= 50 ps | 1.35 | 8.49 | 4.84 | met | CI |
@@ -57,7 +57,7 @@ cells.
 
 The stretch rows are printed and gate nothing. Jitter against 10 ps is met at tt and ss and missed
 at ff (11.33 ps); quadrature after trim against 1.5 deg is met at every corner on nominal
-devices and missed under mismatch (2.171 deg at tt, quad bench of 18:25 to 18:42 UTC).
+devices and missed under mismatch (2.93 deg at tt).
 
 ### The transistor loop (bench `loop`)
 
@@ -162,7 +162,7 @@ code and control is 11 to 13 % against about 4 %), the logic's flow rows (the ne
 ring's layout with its fault and the datasheet; and, as the project's own rows, the drift after
 lock, the ring's centring, the ring's creep, R4's trim span, the crossings' misses (park, duty
 skew and reach, buffer rise over fall, the pump's static offset), the bench times and the jitter
-stretch at ff; and lq_obuf's duty at ss on its own bench. The review table is
+stretch at ff; and the quadrature after trim under mismatch at ss with I at 600 MHz. The review table is
 [doc/design_review.rst](doc/design_review.rst), the crossings [doc/crossings.md](doc/crossings.md),
 design failures [doc/failures/](doc/failures/) and attempts at missed targets
 [doc/attempts/](doc/attempts/).

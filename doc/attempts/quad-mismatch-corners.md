@@ -199,12 +199,6 @@ The quad bench with its ten samples gives the following (signoff sim, 23 Dec 202
 | 5, tt, 600 MHz, 55 % | 18:35 to 18:42 | 11; 2 to 18 | 2.171 |
 | 5, ss, 300 MHz, 45 % | 18:25 to 18:35 | 58; 54 to 63 | 1.563 |
 | 5, ss, 300 MHz, 55 % | 18:35 to 18:41 | 15; 6 to 21 | 1.666 |
-| 5, ff, 600 MHz, 45 % | 18:42 to 18:52 | 49; 45 to 53 | 1.625 |
-| 5, ff, 600 MHz, 55 % | 18:52 to 18:59 | 16; 7 to 21 | 1.733 |
-| 5, tt, 300 MHz, 45 % | 18:42 to 18:50 | 55; 51 to 60 | 1.466 |
-| 5, tt, 300 MHz, 55 % | 18:50 to 18:58 | 18; 8 to 23 | 1.496 |
-| 5, ff, 300 MHz, 45 % | 18:59 to 19:03 | 53; 48 to 57 | 1.261 |
-| 5, ff, 300 MHz, 55 % | 19:03 to 19:14 | 20; 10 to 24 | 1.272 |
 
 Attempt 5 is in the cells. Attempt 4's fixed units left the nominal code at ss 4 with 55 % input,
 so one sample ran to code 0 and 3.273 degrees; two more units move every corner up by about two
@@ -214,14 +208,12 @@ codes.
 
 - At ss with I at 600 MHz the samples still reach both ends of the trim, code 63 with 45 % input
   and code 0 with 55 %. The quadrature holds there, but lq_qtrim raises trim_fail on a search
-  whose six decisions all agree. The step follows the corner (0.252 % at ss, 0.342 % at ff on the
+  that sees one decision only. The step follows the corner (0.252 % at ss, 0.342 % at ff on the
   same 20 uA), and a 6-bit trim cannot give the reach at ss and the 0.3 % step at ff together
   (pending row `duty_reach`).
 - The blocks' own budgets moved: lq_obuf's duty error on the obuf bench's ideal 50 ps driver is
   1.006 % at ss against 1 %, and its rise over fall 1.200 at ff against 1.1 (obuf bench, 18:41
   UTC); lq_duty's ck-to-ckb skew is 1.9, 5.8 and 3.9 ps at tt, ss and ff against 2 ps, 6.7 ps at
   ss before. Each has its pending row.
-- The div2 bench (lq_obuf on its pins into 250 fF, 600 MHz) gives a pin duty error of 0.451, 0.819
-  and 0.896 % at tt, ss and ff, against 0.261, 0.799 and 0.170 % before (18:41 to 18:48 UTC).
 - The crossings (doc/crossings.md) were not run on the changed cells. CI runs the rest of the quad
   bench's points and the start, loop and model benches on them.
