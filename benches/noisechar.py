@@ -804,7 +804,7 @@ T_RELEASE   = 2e-9
 CK_EDGE     = 30e-12
 REF_EDGE    = 300e-12
 R_REF       = 50.0
-C_OBUF      = 30e-15             # one lq_obuf input on each div2 output
+C_OBUF      = 5e-15              # one lq_obuf input on each div2 output
 
 
 def gate_path(cell, start, end):

@@ -21,7 +21,7 @@ xpo1 o1  n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 
 xno1 o1  n3 0   0   sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xpo2 osc o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xno2 osc o1 0   0   sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* prescaler input and wiring (lq_duty's ~8 fF input is its own)
+* prescaler input and wiring: the ring bench's 15 fF at osc less lq_duty's input
 cosc osc 0 10f
 
 * ---- bias

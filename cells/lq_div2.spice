@@ -78,7 +78,7 @@ XrPqb sqb rstm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=1 ad=2.32 as=2.
 * and qb), so each pair switches where its two mirror-image latch nodes cross, half a period apart,
 * and the pins keep 50 % duty whatever the next stages' trip points (single-ended outputs gave 1.0
 * to 1.4 % at ss). First inverters W 0.84/1.68 load the latch lightly; second W 1.5/3 drive
-* lq_obuf (~30 fF), the tap and wire.
+* lq_obuf (~8 fF), the tap and wire into ~40 ps edges.
 XoP1i  oi  mi  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XoN1i  oi  mi  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XoP1ib oib mib vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -27,17 +27,15 @@ XnI5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1 ad=0.1218 as=
 * ---- input buffer
 * Two current-starved inverters A and B carry osc's rising and falling edges on the linear ramps
 * of their falling outputs. A and B must see identical input edges, so osc is buffered as B's input
-* is (X0b = X2). X0a's nfet at 0.55 of its pfet keeps ck's centre code within 1 code over tt, ss
-* and ff, as the chain's rise/fall skew then follows the step; osc sees ~8.5 fF.
-* X0a at 1.5x, X0b to X4 at 2x the width their loads need: their Vt mismatch set most of ck's
-* duty spread, which the trim's reach must cover beside the ring's 45 to 55 %.
-XpX0a x0a osc vdd vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 nf=1 m=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XnX0a x0a osc vss vss sky130_fd_pr__nfet_01v8 w=1.635 l=0.15 nf=1 m=1 ad=0.4742 as=0.4742 pd=3.85  ps=3.85
-XpX0b x0b x0a vdd vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 nf=1 m=1 ad=3.48   as=3.48   pd=24.58 ps=24.58
-XnX0b x0b x0a vss vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 nf=1 m=1 ad=1.74   as=1.74   pd=12.58 ps=12.58
+* is (X0b = X2). X0a's weak nfet (0.76) centres ck's duty at code 32 (51.4 % at tt without it);
+* osc sees ~5 fF.
+XpX0a x0a osc vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 m=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XnX0a x0a osc vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 nf=1 m=1 ad=0.2204 as=0.2204 pd=2.1   ps=2.1
+XpX0b x0b x0a vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 nf=1 m=1 ad=1.74   as=1.74   pd=12.58 ps=12.58
+XnX0b x0b x0a vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 m=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 * ---- stage A: its starved fall carries osc's rising edge
-* The starving current (m=22, ~440 uA at t6 = 0) and the bank unit set the step: 0.25 % ss,
-* 0.30 % tt, 0.34 % ff of a 1200 MHz ring period. pfet W=8: A's precharge must finish within the
+* The starving current (m=22, ~440 uA at t6 = 0) and the bank unit set the step: 0.24 % ss,
+* 0.28 % tt, 0.33 % ff of a 1200 MHz ring period. pfet W=8: A's precharge must finish within the
 * half period at every code.
 XpA na x0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=1          ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnA na x0b sa  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1          ad=0.87 as=0.87 pd=6.58  ps=6.58
@@ -53,21 +51,21 @@ XvA2 ua2 na  ua2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=4  mult=4  ad=
 XvA3 ua3 na  ua3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=8  mult=8  ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XvA4 ua4 na  ua4 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=16 mult=16 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XvA5 ua5 na  ua5 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=32 mult=32 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XvAx uax na  uax vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=10 mult=10 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XvAx uax na  uax vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.25 nf=1 m=1          ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA0 ua0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=1          ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA1 ua1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=2  mult=2  ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA2 ua2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=4  mult=4  ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA3 ua3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=8  mult=8  ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA4 ua4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=16 mult=16 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwA5 ua5 tb5 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=32 mult=32 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-* 10 fixed units, always on, place the trim's centre (about a code each at every corner)
-XwAx uax vdd vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=10 mult=10 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+* extra unit, always on: A holds 64-code units on, B holds code units on (32 each at 32)
+XwAx uax vdd vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 Cwna na vss 3f $ wire estimate
 * ---- X1 and X2: X1 senses A's ramp as X3 senses B's; X2 = X0b
-XpX1 x1 na vdd vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XnX1 x1 na vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XpX2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 nf=1 m=1 ad=3.48  as=3.48  pd=24.58 ps=24.58
-XnX2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XpX1 x1 na vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XnX1 x1 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XpX2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XnX2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
 * ---- stage B = stage A: its starved fall carries osc's falling edge
 XpB nb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=1          ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnB nb x2 sb  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1          ad=0.87 as=0.87 pd=6.58  ps=6.58
@@ -86,14 +84,14 @@ XwB2 ub2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=4  mult=4  ad=0
 XwB3 ub3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=8  mult=8  ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwB4 ub4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=16 mult=16 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XwB5 ub5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=32 mult=32 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-* extra unit, always off
+* extra unit, always off (the match of A's always-on one)
 XwBx ubx vss vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 m=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 Cwnb nb vss 3f $ wire estimate
 * ---- X3 = X1 and X4 = X2: x4 has osc's polarity
-XpX3 x3 nb vdd vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XnX3 x3 nb vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XpX4 x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=12  l=0.15 nf=1 m=1 ad=3.48  as=3.48  pd=24.58 ps=24.58
-XnX4 x4 x3 vss vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XpX3 x3 nb vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XnX3 x3 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XpX4 x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=1 m=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XnX4 x4 x3 vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 m=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
 Cwx4 x4 vss 2f $ wire estimate
 * ---- output split
 * ck = x4 through two inverters, ckb = x4 through a pass gate and one inverter.

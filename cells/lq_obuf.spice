@@ -4,11 +4,10 @@
 .subckt lq_obuf vdd vss a y
 
 * ---- first stage
-* P/N 3 to 1 sets the trip point for 50 % duty at the pin from lq_div2's edges. Four fingers of
-* 3.3/1.1: a first stage of one finger let its Vt mismatch skew I against IB (and Q against QB) by
-* up to 4 degrees at ss, which no trim code removes; ~30 fF on lq_div2's output stage.
-Xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 nf=4 m=1 ad=1.914 as=2.871 pd=14.36 ps=21.54
-Xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=4.4  l=0.15 nf=4 m=1 ad=0.638 as=0.957 pd=5.56  ps=8.34
+* Small, for ~8 fF on lq_div2's output stage. P/N 3.3/1.1 sets the trip point for 50 % duty at the
+* pin from lq_div2's ~50 ps edges; the pin duty moves ~1.5 % per um of this pfet.
+Xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=1 m=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 m=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 Cwn1 n1 vss 2f $ wire estimate
 
 * ---- output stage

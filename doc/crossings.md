@@ -23,10 +23,9 @@ Dec 2026, one ngspice process a run. The quadrature path ran as the specificatio
 --samples 0`, through `benches/crossings.toml` at the crossings and `signoff/lepus_quad.toml` at
 tt, ss and ff.
 
-Every figure below comes from a run whose netlists held the devices of the cells as they stood on
-20 Dec 2026 (each run folder keeps the netlists it simulated, and these were compared with the cells
-device by device). lq_duty and lq_obuf changed on 23 Dec 2026 (doc/attempts/quad-mismatch-corners.md,
-attempt 5), and their crossings, and the quadrature path's, were not run again. The obuf and div2 benches ran again after lq_obuf's last change, which touched only its
+Every figure below comes from a run whose netlists hold the devices of the cells as they now stand
+(each run folder keeps the netlists it simulated, and these were compared with the cells device by
+device). The obuf and div2 benches ran again after lq_obuf's last change, which touched only its
 comments, and gave the same figures to the printed digit. lq_ring and lq_bias belong to another
 work item, and their own benches were not judged here. The park, cp and quad runs used lq_bias as
 it now stands.
