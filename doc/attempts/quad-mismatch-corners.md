@@ -73,7 +73,7 @@ and about 31 codes above mid-scale are left for 9 degrees of input duty plus the
 The reach scales with the ramp current against the bank's charge (section 2 of the attempts on the
 duty trim's step).
 
-## 4. Attempts
+## 4. Attempts 1 to 3
 
 Each attempt was run on a scratch copy of the project with the changed cell, by the quad bench at
 ss and 600 MHz with ten samples, the point where the row misses. The following table gives the
@@ -118,11 +118,119 @@ per code at 600 MHz and still well inside the 3 degrees.
 The next step is at lq_duty's mismatch itself (the sense inverters and starved stages that set ck's
 edges, sized for the offset by area) with the step of attempt 2, and then the whole quad bench with
 mismatch at tt, ss and ff, the duty, div2 and obuf block benches and the start bench's duty rows on
-the changed cells. None of these attempts is in the cells.
+the changed cells. None of attempts 1 to 3 is in the cells; attempt 1's buffer is part of
+attempt 5 (section 6).
 
-## 5. What was not run
+## 5. The spread and the centre, traced
 
-The attempts ran only at ss with I at 600 MHz, the point where the row misses. They were not run at
-tt or ff, at 300 MHz, or in the block benches (duty, div2, obuf) and the start bench, except for
-those that the table above names. The source of lq_duty's offset under mismatch was not traced to
-single devices. The locked row at tt was not rerun here.
+### 5.1 Which block spreads the code
+
+The quad bench at ss, 600 MHz and 50 % input, with its ten samples, was run on scratch copies in
+which one block's devices carried a hundred times the kit's `mult` (scratch runs, 23 Dec 2026,
+16:51 to 17:30 UTC). `mult` enters the kit's models only in the mismatch terms, so this divides that
+block's threshold spread by ten and leaves its currents as they are. The table gives the spread of
+the code the search ends at.
+
+| mismatch taken out of | trim_code, 10 samples | sigma (codes) | worst quad_err_deg |
+|---|---|---|---|
+| none (cells as they stood) | 32 to 49 | 4.71 | 3.947 |
+| lq_duty | 35 to 43 | 2.31 | 4.012 |
+| lq_div2 | 32 to 48 | 4.53 | 3.532 |
+| lq_obuf | 33 to 48 | 4.88 | 2.975 |
+| lq_qdet and lq_cmp | 33 to 48 | 4.37 | 3.947 |
+| lq_duty's input buffer X0a, X0b | 34 to 48 | 4.08 | 4.142 |
+| lq_duty's ramps (XpA, XnA, XsA, their B twins, XD1, XD2, XS6) | 33 to 48 | 4.39 | 3.883 |
+| lq_duty's sense inverters X1 to X4 | 32 to 48 | 4.24 | 4.207 |
+| lq_duty's trim banks | 32 to 49 | 4.71 | 3.991 |
+| lq_duty's output split | 32 to 48 | 4.64 | 3.818 |
+
+lq_duty sets most of the code's spread (about 4.1 of the 4.71 codes, in quadrature), and in it the
+input buffer, the sense inverters and the ramps' starvers; its banks set none. lq_obuf sets the
+quadrature error's floor (section 3.1) but not the code. Each figure rests on ten samples, so a
+sigma is known to about a fifth.
+
+### 5.2 Why the centre moves with the corner
+
+The I-to-Q spacing at a given code is ck's high time less the gap between ck's rise and ckb's
+fall, since lq_div2's master turns on the later of the two. The duty bench gives both at code 32
+(ideal 20 uA, 1200 MHz ring), so the code that quadrature needs follows from it without the quad
+bench. On the cells as they stood (scratch runs, 17:41 to 17:44 UTC) that code lay +0.6, +7.1 and
+-3.1 codes from 32 at tt, ss and ff, which the quad bench at 50 % input confirms (codes 32, 39 and
+29, 16:51 to 17:35 UTC). Of the 10 codes between ss and ff, lq_duty's duty at code 32 gave 49.14 % at ss
+and 50.71 % at ff, and the ck-to-ckb gap -6.7 and +2.5 ps.
+
+X0a's weak nfet, which centred ck at tt, sets the corner drift: with it at 1.0 um the codes were
+-5.7, -3.9 and -6.7, and at 1.09 um -7.4, -7.0 and -7.8, within a code of each other. Fixed bank
+units, always on at A, then move every corner alike, about a code a unit. A stronger cross-coupled
+pair at the output split moved the skew into ck's duty and left the code where it was (+1.0, +7.5,
+-2.9), so the split is not where the centre moves.
+
+## 6. Attempts 4 and 5
+
+Both keep attempt 1's lq_obuf. In lq_duty X0a is 3 / 1.635 um (its nfet at 0.55 of the pfet, 1.5
+times the width of 2 / 1.09), X0b to X4 are twice their widths, and A carries fixed units always
+on: 8 in attempt 4, 10 in attempt 5. Starvers of twice the length (w 4, l 0.6, m 18) were tried on
+the duty bench and left out: the step at ff rose to 0.400 % and the ratio of the ff to the ss step
+from 1.38 to 1.54 (17:56 to 17:59 UTC).
+
+The duty bench (ideal 20 uA, 1200 MHz ring) gives the following at code 32 for attempt 5 (18:33
+UTC) beside the cell as it stood (17:44 UTC).
+
+| figure | as it stood tt / ss / ff | attempt 5 tt / ss / ff |
+|---|---|---|
+| code quadrature needs, from 32 | +0.6 / +7.1 / -3.1 | -1.8 / -1.2 / -0.8 |
+| step_pct | 0.282 / 0.238 / 0.328 | 0.298 / 0.252 / 0.342 |
+| range_pct | 8.44 / 7.19 / 9.33 | 8.83 / 7.55 / 9.70 |
+| skew_ps | 1.6 / 6.7 / 2.5 | 1.9 / 5.8 / 3.9 |
+| power_uw | 1365 / 1244 / 1487 | 1686 / 1539 / 1842 |
+
+The quad bench with its ten samples gives the following (signoff sim, 23 Dec 2026).
+
+| attempt, corner, I, input | run (UTC) | trim_code, nominal and samples | worst quad_err_deg |
+|---|---|---|---|
+| 4, ss, 600 MHz, 45 % | 17:55 to 18:02 | 54; 51 to 62 | 2.754 |
+| 4, ss, 600 MHz, 55 % | 18:02 to 18:08 | 4; 0 to 14 | 3.273 |
+| 4, ff, 600 MHz, 45 % | 18:08 to 18:14 | 47; 43 to 51 | 1.431 |
+| 4, ff, 600 MHz, 55 % | 18:14 to 18:20 | 13; 5 to 19 | 1.431 |
+| 4, tt, 600 MHz, 45 % | 18:20 to 18:27 | 48; 45 to 54 | 1.960 |
+| 5, ss, 600 MHz, 55 % | 18:11 to 18:19 | 6; 0 to 16 | 2.738 |
+| 5, ss, 600 MHz, 45 % | 18:19 to 18:25 | 57; 54 to 63 | 2.565 |
+| 5, tt, 600 MHz, 45 % | 18:25 to 18:35 | 51; 48 to 57 | 1.939 |
+| 5, tt, 600 MHz, 55 % | 18:35 to 18:42 | 11; 2 to 18 | 2.171 |
+| 5, ss, 300 MHz, 45 % | 18:25 to 18:35 | 58; 54 to 63 | 1.563 |
+| 5, ss, 300 MHz, 55 % | 18:35 to 18:41 | 15; 6 to 21 | 1.666 |
+| 5, ff, 600 MHz, 45 % | 18:42 to 18:52 | 49; 45 to 53 | 1.625 |
+| 5, ff, 600 MHz, 55 % | 18:52 to 18:59 | 16; 7 to 21 | 1.733 |
+| 5, tt, 300 MHz, 45 % | 18:42 to 18:50 | 55; 51 to 60 | 1.466 |
+| 5, tt, 300 MHz, 55 % | 18:50 to 18:58 | 18; 8 to 23 | 1.496 |
+| 5, ff, 300 MHz, 45 % | 18:59 to 19:03 | 53; 48 to 57 | 1.261 |
+| 5, ff, 300 MHz, 55 % | 19:03 to 19:14 | 20; 10 to 24 | 1.272 |
+
+Attempt 5 landed in commit 45565aa and was reverted in 3d1a675. CI of 45565aa (clean clone with
+an empty HOME, started 19:06 UTC, rows 8128 s against 4129 s before) failed: the model bench at tt
+and the start bench at ff did not finish within their 60 minutes, so bandwidth, margin, jitter,
+lock and the start rows gave no value, and `start_duty_cold` read 2.195 % at ss and -40 C against 2
+%. Scratch quad runs shared the cores with that CI run for its first eight minutes only. Whether
+the wider cells or noisechar's C_OBUF of 30 fF slowed the benches was not traced. The cells are as
+before attempt 5, and the pending row stands with its figures. Attempt 4's fixed units left the nominal code at ss 4 with 55 % input,
+so one sample ran to code 0 and 3.273 degrees; two more units move every corner up by about two
+codes.
+
+## 7. What remains and what was not run
+
+The figures in this section are of attempt 5's cells, which are not in the cells.
+
+
+- At ss with I at 600 MHz the samples still reach both ends of the trim, code 63 with 45 % input
+  and code 0 with 55 %. The quadrature holds there, but lq_qtrim raises trim_fail on a search
+  whose six decisions all agree. The step follows the corner (0.252 % at ss, 0.342 % at ff on the
+  same 20 uA), and a 6-bit trim cannot give the reach at ss and the 0.3 % step at ff together
+  (pending row `duty_reach`).
+- The blocks' own budgets moved: lq_obuf's duty error on the obuf bench's ideal 50 ps driver is
+  1.006 % at ss against 1 %, and its rise over fall 1.200 at ff against 1.1 (obuf bench, 18:41
+  UTC); lq_duty's ck-to-ckb skew is 1.9, 5.8 and 3.9 ps at tt, ss and ff against 2 ps, 6.7 ps at
+  ss before. Each has its pending row.
+- The div2 bench (lq_obuf on its pins into 250 fF, 600 MHz) gives a pin duty error of 0.451, 0.819
+  and 0.896 % at tt, ss and ff, against 0.261, 0.799 and 0.170 % before (18:41 to 18:48 UTC).
+- The crossings (doc/crossings.md) were not run on the changed cells. CI runs the rest of the quad
+  bench's points and the start, loop and model benches on them.
