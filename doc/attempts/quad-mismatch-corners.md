@@ -220,7 +220,6 @@ codes.
 
 The figures in this section are of attempt 5's cells, which are not in the cells.
 
-
 - At ss with I at 600 MHz the samples still reach both ends of the trim, code 63 with 45 % input
   and code 0 with 55 %. The quadrature holds there, but lq_qtrim raises trim_fail on a search
   whose six decisions all agree. The step follows the corner (0.252 % at ss, 0.342 % at ff on the
@@ -229,8 +228,10 @@ The figures in this section are of attempt 5's cells, which are not in the cells
 - The blocks' own budgets moved: lq_obuf's duty error on the obuf bench's ideal 50 ps driver is
   1.006 % at ss against 1 %, and its rise over fall 1.200 at ff against 1.1 (obuf bench, 18:41
   UTC); lq_duty's ck-to-ckb skew is 1.9, 5.8 and 3.9 ps at tt, ss and ff against 2 ps, 6.7 ps at
-  ss before. Each has its pending row.
+  ss before. The pending rows give the figures of the cells as they are.
 - The div2 bench (lq_obuf on its pins into 250 fF, 600 MHz) gives a pin duty error of 0.451, 0.819
   and 0.896 % at tt, ss and ff, against 0.261, 0.799 and 0.170 % before (18:41 to 18:48 UTC).
-- The crossings (doc/crossings.md) were not run on the changed cells. CI runs the rest of the quad
-  bench's points and the start, loop and model benches on them.
+- The crossings (doc/crossings.md) were not run on attempt 5's cells. In CI of 45565aa the model
+  bench at tt and the start bench at ff timed out and start_duty_cold missed (section 6); the cause
+  of the time-outs was not traced.
+- Attempts 1 to 3 ran only at ss with I at 600 MHz, and in the block benches that section 4 names.
