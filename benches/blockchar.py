@@ -616,7 +616,8 @@ XD   vdd 0 osc ibduty 0 0 0 0 0 vdd 0 ck ckb lq_duty
 XP   vdd 0 vdd osc p0 p1 p2 p3 lq_pre16
 .control
 save v(osc)
-tran 50p {t_ring + START_SPAN:.4e}
+* steps of up to 1 ns: the 4 us before ring_en are quiet; the ring's edges set the step after it
+tran 50p {t_ring + START_SPAN:.4e} 0 1n
 wrdata ring_start.txt v(osc)
 quit 0
 .endc

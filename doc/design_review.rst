@@ -6,7 +6,7 @@ This document holds in one table every finding of the design reviews of lepus-qu
 first review of the plan (R1 to R15), the second review of the plan (S1 to S3), the review of the
 first-cut netlists and benches (D1 to D17), the review of the revised plan (E1 to E3) and the
 review of the band search's end-of-bank rule (B1 to B9), with the faults found after landing, at
-power-up, in the quadrature trim and at the range's end (P1 to P4). Each row
+power-up, in the quadrature trim, at the range's end and under mismatch at ss (P1 to P5). Each row
 gives the failing case with its numbers, its severity, the fix or the reason for none, the test or
 run that covers it, and where the finding stands.
 
@@ -532,3 +532,9 @@ The following table lists the findings in the order of the reviews.
      - Fixed part of each node as gate capacitance, 54 starver units.
      - ``park_reach_low``, ``park_reach_high``.
      - Fixed: 1.43 steps below 600 MHz at ff (CI, 13:13 UTC).
+   * - P5, quadrature after trim under mismatch at ss
+     - At ss, 600 MHz: 10 of 20 samples above 3°, 6.647° worst.
+     - high
+     - None kept: four-finger lq_obuf met 3° but widened the cold duty error.
+     - ``quad_trimmed_mismatch_corners``.
+     - Open: pending row, six attempts.

@@ -206,17 +206,55 @@ The quad bench with its ten samples gives the following (signoff sim, 23 Dec 202
 | 5, ff, 300 MHz, 45 % | 18:59 to 19:03 | 53; 48 to 57 | 1.261 |
 | 5, ff, 300 MHz, 55 % | 19:03 to 19:14 | 20; 10 to 24 | 1.272 |
 
-Attempt 5 landed in commit 45565aa and was reverted in 3d1a675. CI of 45565aa (clean clone with
-an empty HOME, started 19:06 UTC, rows 8128 s against 4129 s before) failed: the model bench at tt
-and the start bench at ff did not finish within their 60 minutes, so bandwidth, margin, jitter,
-lock and the start rows gave no value, and `start_duty_cold` read 2.195 % at ss and -40 C against 2
-%. Scratch quad runs shared the cores with that CI run for its first eight minutes only. Whether
-the wider cells or noisechar's C_OBUF of 30 fF slowed the benches was not traced. The cells are as
-before attempt 5, and the pending row stands with its figures. Attempt 4's fixed units left the nominal code at ss 4 with 55 % input,
-so one sample ran to code 0 and 3.273 degrees; two more units move every corner up by about two
-codes.
+Attempt 5 landed in commit 45565aa and was reverted in 3d1a675. CI of 45565aa (clean clone with an
+empty HOME, started 19:06 UTC, rows 8128 s against 4129 s before) failed: the model bench at tt and
+the start bench at ff did not finish within their 60 minutes, so bandwidth, margin, jitter, lock
+and the start rows gave no value, and `start_duty_cold` read 2.195 % at ss and -40 C against 2 %.
+Scratch quad runs shared the cores with that CI run for its first eight minutes only. Both
+time-outs are of the two power-up decks' long runs, which attempt 5's lq_duty made slower
+(doc/failures/quad-fix-ci-timeouts.md). The cells are as before attempt 5, and the pending row
+stands with its figures. Attempt 4's fixed units left the nominal code at ss 4 with 55 % input, so
+one sample ran to code 0 and 3.273 degrees; two more units move every corner up by about two codes.
 
-## 7. What remains and what was not run
+## 7. Attempt 6: the four-finger stage against the cold start
+
+CI of 45565aa read `start_duty_cold` at 2.195 % at ss and -40 C: all four pins high for 47.8 to
+48.3 % of the period, with I at 438 MHz. Scratch decks of the div2 bench's copy A (ideal 1.2 GHz
+clock, lq_div2, four lq_obuf into 250 fF, I at 600 MHz), with the signed duty of the pin yi and of
+lq_div2's output i beside it, ran at five conditions (23 Dec 2026, 23:56 UTC, to 24 Dec, 00:36 UTC,
+one ngspice process a run, no mismatch). The following table gives the pin duty in %, lq_div2's
+output in brackets, for the cells before attempt 5 (main), attempt 5 (a5) and four variants of it.
+
+| cells | ss 105 C | ss -40 C | tt 27 C | tt -40 C | ff -40 C |
+|---|---|---|---|---|---|
+| main | 50.80 (51.03) | 48.88 (49.80) | 50.16 (50.42) | 49.39 (49.96) | 49.94 (50.14) |
+| a5 | 50.82 (50.50) | 47.03 (48.68) | 49.26 (49.73) | 47.82 (49.04) | 48.42 (49.33) |
+| a5, first stage 12 / 5.2 um | 51.70 (50.61) | 47.80 (48.81) | 49.98 (49.83) | 48.49 (49.15) | 49.04 (49.42) |
+| a5, first stage 11.2 / 5.2 um | 51.93 (50.66) | 48.06 (48.90) | 50.20 (49.89) | 48.71 (49.23) | 49.25 (49.49) |
+| a5, lq_div2 second inverters 6 / 3 um | 51.79 (51.18) | 48.80 (50.10) | 50.47 (50.65) | 49.33 (50.24) | 49.86 (50.47) |
+| a5, lq_div2 second inverters 4.5 / 2.25 um | 51.34 (50.84) | 48.05 (49.50) | 50.00 (50.28) | 48.73 (49.76) | 49.49 (50.17) |
+
+The four-finger first stage doubles the pin duty's spread from ss at 105 C to ss at -40 C, from
+1.92 to 3.79 %. Its ~30 fF slows lq_div2's output stage, whose duty falls 1.1 % at the cold end,
+and lq_obuf's own share grows from -0.92 to -1.65 % cold and from -0.23 to +0.32 % hot, as the
+faster first stage leaves the output stage's rise and fall to set the edges. A 13.2 um first-stage
+pfet moved to 14.4 and 16 um made the cold pin worse (2.97 to 3.31 and 3.74 % error on the div2
+bench at ss and -40 C, 23 Dec 2026, 23:41 UTC).
+
+Each variant moves the whole spread and narrows it to 3 % at best. The quad bench's ss rows run at
+105 C, where attempt 5's samples already reach 1.598 % for a nominal 0.82 % at the pins; the
+start's cold row at 438 MHz needs the cold pin above about 47.3 % at 600 MHz (the error scales with
+frequency: attempt 5's 2.97 % at 600 MHz is 2.17 % at 438 MHz, against CI's 2.195 %). The 4.5 /
+2.25 um inverters meet the cold row (48.05 %, about 1.4 % at 438 MHz) and leave the ss samples
+about 0.5 % closer to 2 %. None of the variants ran on the quad or start bench, and none is in the
+cells.
+
+The duty's temperature spread and the quadrature floor both sit in lq_obuf's first stage: a larger
+stage lowers the mismatch floor and widens the spread. A stage whose complementary pair is tied, as
+lq_div2's output pairs are, would hold I against IB without the larger stage; it changes lq_obuf's
+ports, so it needs a design review first.
+
+## 8. What remains and what was not run
 
 The figures in this section are of attempt 5's cells, which are not in the cells.
 
@@ -232,6 +270,7 @@ The figures in this section are of attempt 5's cells, which are not in the cells
 - The div2 bench (lq_obuf on its pins into 250 fF, 600 MHz) gives a pin duty error of 0.451, 0.819
   and 0.896 % at tt, ss and ff, against 0.261, 0.799 and 0.170 % before (18:41 to 18:48 UTC).
 - The crossings (doc/crossings.md) were not run on attempt 5's cells. In CI of 45565aa the model
-  bench at tt and the start bench at ff timed out and start_duty_cold missed (section 6); the cause
-  of the time-outs was not traced.
+  bench at tt and the start bench at ff timed out (doc/failures/quad-fix-ci-timeouts.md) and
+  start_duty_cold missed (section 7).
 - Attempts 1 to 3 ran only at ss with I at 600 MHz, and in the block benches that section 4 names.
+- Attempt 6's variants ran only in the scratch decks of section 7, on nominal devices.
