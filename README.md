@@ -24,7 +24,7 @@ each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devic
 ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
 and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
 are named in the last column: "CI" is the clean-clone run of `.ci/run` with an empty HOME started
-on 23 Dec 2026 at 13:13 UTC (commit 124d75b); other times are `signoff sim` runs of the same
+on 24 Dec 2026 at 01:17 UTC (commit 273d537); other times are `signoff sim` runs of the same
 cells.
 
 | row | figure | limit | tt | ss | ff | status | run |
@@ -40,7 +40,7 @@ cells.
 | phase_margin | model.pm_min_deg | >= 55 deg | 66.85 | 65.47 | 65.99 | met | CI |
 | jitter | model.jitter_ps | <= 14 ps | 8.34 | 6.58 | 11.33 | met | CI |
 | lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.857 to 0.930 | 0.819 to 0.894 | 0.883 to 1.001 | met | CI |
-| lock_time | model.lock_us | <= 20 us | 14.26 | 14.72 | 14.26 | met | CI |
+| lock_time | model.lock_us | <= 20 us | 14.16 | 14.68 | 14.26 | met | CI |
 | pump_trim_law (project) | model.pump_trim_ratio (tt only) | 2.59 to 3.16 | 2.807 | (2.785) | (2.821) | met | CI |
 | quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met | CI |
 | quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, six attempts in doc/attempts/) | CI |
@@ -114,8 +114,8 @@ at tt, ss and ff; its row is judged at tt.
 
 | corner | bandwidth | margin | jitter: all, ring, bias, pump, R, reference and dividers | lock control | lock time | drift case | run |
 |---|---|---|---|---|---|---|---|
-| tt | 3.252 to 3.406 MHz | 66.85 deg | 8.34, 7.83, 2.76, 0.67, 0.41, 0.10 ps | 0.857 to 0.930 V | 14.26 us | held, 0.081 V to spare | CI |
-| ss | 3.540 to 3.678 MHz | 65.47 deg | 6.58, 6.40, 1.38, 0.59, 0.33, 0.14 ps | 0.819 to 0.894 V | 14.72 us | held, 0.039 V to spare | CI |
+| tt | 3.252 to 3.406 MHz | 66.85 deg | 8.34, 7.83, 2.76, 0.67, 0.41, 0.10 ps | 0.857 to 0.930 V | 14.16 us | held, 0.081 V to spare | CI |
+| ss | 3.540 to 3.678 MHz | 65.47 deg | 6.58, 6.40, 1.38, 0.59, 0.33, 0.14 ps | 0.819 to 0.894 V | 14.68 us | held, 0.039 V to spare | CI |
 | ff | 3.017 to 3.172 MHz | 65.99 deg | 11.33, 10.30, 4.63, 0.69, 0.44, 0.11 ps | 0.883 to 1.001 V | 14.26 us | lock lost by 0.206 V (ratio 20) | CI |
 
 ### Planted faults
@@ -126,7 +126,7 @@ the table gives the row it must fail and the run that showed it failing.
 | fault | slip | row | figure with the fault | run |
 |---|---|---|---|---|
 | qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 3.50 to 9.92 deg over the 12 points, every one outside | CI |
-| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | pump_trim_law (project, tt) | 10.18 against 2.59 to 3.16 | CI |
+| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | pump_trim_law (project, tt) | 10.02 against 2.59 to 3.16 | CI |
 | cp_park_switch_phase | lq_cp's series park switches on the wrong phase (a dead pump) | ref_spur | 0 dBc at tt, ss and ff (no pull-in) | CI |
 | logic_count_threshold_one | loss of lock on a count off by one, not two | logic_bench | 1 failure | CI |
 
@@ -138,21 +138,26 @@ The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
-The table gives each bench's time a corner inside the CI run of 23 Dec 2026 from 13:13 UTC, where
+The table gives each bench's time a corner inside the CI run of 24 Dec 2026 from 01:17 UTC, where
 every bench shares the 8 cores with the others, against the budgets of the issue and the plan.
 
 | bench | time a corner inside CI | budget |
 |---|---|---|
-| ring | 10.9 to 16.5 min | 6 min (issue), 4 min (plan) |
-| model | 31.7 to 42.7 min | 8 min |
-| loop | 28.4 to 29.8 min | 15 min (issue), 20 min (plan) |
-| logic | 0.4 min | 2 min |
+| ring | 14.7 to 26.2 min | 6 min (issue), 4 min (plan) |
+| model | 43.2 to 58.2 min | 8 min |
+| loop | 41.9 to 46.1 min | 15 min (issue), 20 min (plan) |
+| start | 18.0 to 37.5 min | none given |
+| logic | 0.5 min | 2 min |
 
-CI's wall time is 4747 s (79 minutes) in a clean clone with an empty HOME (commit 124d75b):
-over the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120.
-`signoff run` took 4129 s for the rows, the quad bench's mismatch samples at ss and ff among them,
-and 608 s for the four planted faults, which run after the rows. The target is out of reach with
-these benches after three attempts (pending row `bench_time`, doc/attempts/ci-time.md).
+CI's wall time is 6672 s (111 minutes) in a clean clone with an empty HOME (commit 273d537):
+over the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120 by 9
+minutes. `signoff run` took 5908 s for the rows and 752 s for the four planted faults, which run
+after the rows. The rows end with the start bench at ff, one ngspice run that begins after every
+locked row's runs (61 minutes in) and takes 37.5 minutes. Every bench ran about 1.5 times as long
+as in the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s; ring 10.9 to 16.5,
+model 31.7 to 42.7, loop 28.4 to 29.8 minutes), though the model's ring start run is now shorter
+(doc/attempts/ci-time.md, attempt 4). The target is out of reach with these benches (pending row
+`bench_time`).
 
 ### Open items
 

@@ -103,6 +103,33 @@ the trim code from 52 to 51), three measured cycles a code in the ring table (se
 quad trim schedule with shorter waits for the smaller bits, which would move every trimmed figure
 with the 40 mismatch samples 0.5 deg from their limit (2.47 deg against 3).
 
+### Attempt 4 (24 Dec 2026)
+
+The CI run of commit 45565aa (23 Dec 2026) lost the model bench at tt and the start bench at ff to
+their 60-minute time-outs (doc/failures/quad-fix-ci-timeouts.md). Both run one power-up deck from
+0 V with 4 us of quiet supply and bias before ring_en. The following table gives what changed.
+
+| change | effect |
+|---|---|
+| the model's ring start run (blockchar.ring_start) at steps of up to 1 ns, not 50 ps | 55361 steps against 137843 at tt; the model bench alone 11.0 min at tt and 9.4 at ss (35 and 36 CPU minutes), 24 Dec 2026, 01:03 UTC; its figures as in CI of 124d75b, lock time within 0.1 us |
+| the start bench's time-out 90 minutes, not 60 | none on the work: at tt the run takes 1415 s of CPU time alone, and ran past 60 minutes with 14 processes on 8 cores |
+
+The same 1 ns step in the start bench was tried and not kept: its duty figures moved by up to
+0.6 %, at tt from 0.722 to 1.098 %, at ss from 1.552 to 1.207 % and at ss and -40 C from 0.787 to
+1.394 % (the 0.1 ns figures from the CI run below, the 1 ns ones from scratch runs of 23 Dec 2026,
+23:47 UTC, and 24 Dec, 00:41 UTC). The duty of one period read on steps of tens of picoseconds
+moves with the step, so the bench needs a measure that does not before its step can change.
+
+The clean-clone run of 24 Dec 2026 from 01:17 UTC (commit 273d537, empty HOME) gave SIGNOFF OPEN
+with exit 0 in 6672 s (111 minutes): rows 5908 s, faults 752 s. Inside it the benches took ring
+14.7 to 26.2 minutes a corner, model 43.2 to 58.2, loop 41.9 to 46.1, spur 2.6 to 8.2 a run, quad
+1.4 to 2.9 a run and start 18.0 to 37.5. The locked rows' runs took the first 61 minutes; the
+start bench's five runs began after them, and its run at ff (37.5 minutes) ended the rows while
+the other cores stood idle for its last 4.5 minutes. Every bench ran about 1.5 times as long as in
+the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s), though nothing else ran
+on the machine; the machine's speed differed between the two runs, and the whole run is 9
+minutes inside CI's 120.
+
 ## 4. Why the target is out of reach
 
 Each bench's CPU time alone at tt, on 21 Dec 2026, is the work that CI cannot do without. The
