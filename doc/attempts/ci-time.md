@@ -114,11 +114,15 @@ their 60-minute time-outs (doc/failures/quad-fix-ci-timeouts.md). Both run one p
 | the model's ring start run (blockchar.ring_start) at steps of up to 1 ns, not 50 ps | 55361 steps against 137843 at tt; the model bench alone 11.0 min at tt and 9.4 at ss (35 and 36 CPU minutes), 24 Dec 2026, 01:03 UTC; its figures as in CI of 124d75b, lock time within 0.1 us |
 | the start bench's time-out 90 minutes, not 60 | none on the work: at tt the run takes 1415 s of CPU time alone, and ran past 60 minutes with 14 processes on 8 cores |
 
-The same 1 ns step in the start bench was tried and not kept: its duty figures moved by up to
-0.6 %, at tt from 0.722 to 1.098 %, at ss from 1.552 to 1.207 % and at ss and -40 C from 0.787 to
-1.394 % (the 0.1 ns figures from the CI run below, the 1 ns ones from scratch runs of 23 Dec 2026,
-23:47 UTC, and 24 Dec, 00:41 UTC). The duty of one period read on steps of tens of picoseconds
-moves with the step, so the bench needs a measure that does not before its step can change.
+The same 1 ns step in the start bench was tried and not kept: its duty figures moved by up to 0.6
+%, at tt from 0.722 to 1.098 %, at ss from 1.552 to 1.207 % and at ss and -40 C from 0.787 to 1.394
+% (the 0.1 ns figures from the CI run below, the 1 ns ones from scratch runs of 23 Dec 2026, 23:47
+UTC, and 24 Dec, 00:41 UTC). At tt with steps of up to 0.05, 0.1, 0.2 and 1 ns the pin duty error
+reads 1.017, 0.722, 0.755 and 1.098 %, and lq_duty's output duty 47.65, 49.12, 48.78 and 47.13 %
+(scratch runs of the start deck, 24 Dec 2026, from 03:11 UTC for 0.05 and 0.2 ns): the figure does
+not settle as the step shrinks, and moves by a few tenths of a percent in no order. The bench reads
+the duty of one period; a duty taken over many periods would have to replace it before the step can
+change.
 
 The clean-clone run of 24 Dec 2026 from 01:17 UTC (commit 273d537, empty HOME) gave SIGNOFF OPEN
 with exit 0 in 6672 s (111 minutes): rows 5908 s, faults 752 s. Inside it the benches took ring
