@@ -153,7 +153,7 @@ CI's wall time is 6672 s (111 minutes) in a clean clone with an empty HOME (comm
 over the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120 by 9
 minutes. `signoff run` took 5908 s for the rows and 752 s for the four planted faults, which run
 after the rows. The rows end with the start bench at ff, one ngspice run that begins after every
-locked row's runs (61 minutes in) and takes 37.5 minutes. Every bench ran about 1.5 times as long
+locked row's runs (61 minutes in) and takes 37.5 minutes. Every bench ran 1.3 to 1.6 times as long
 as in the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s; ring 10.9 to 16.5,
 model 31.7 to 42.7, loop 28.4 to 29.8 minutes), though the model's ring start run is now shorter
 (doc/attempts/ci-time.md, attempt 4). The target is out of reach with these benches (pending row

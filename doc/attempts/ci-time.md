@@ -129,7 +129,7 @@ with exit 0 in 6672 s (111 minutes): rows 5908 s, faults 752 s. Inside it the be
 14.7 to 26.2 minutes a corner, model 43.2 to 58.2, loop 41.9 to 46.1, spur 2.6 to 8.2 a run, quad
 1.4 to 2.9 a run and start 18.0 to 37.5. The locked rows' runs took the first 61 minutes; the
 start bench's five runs began after them, and its run at ff (37.5 minutes) ended the rows while
-the other cores stood idle for its last 4.5 minutes. Every bench ran about 1.5 times as long as in
+the other cores stood idle for its last 4.5 minutes. Every bench ran 1.3 to 1.6 times as long as in
 the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s), though nothing else ran
 on the machine; the machine's speed differed between the two runs, and the whole run is 9
 minutes inside CI's 120.

@@ -211,10 +211,11 @@ empty HOME, started 19:06 UTC, rows 8128 s against 4129 s before) failed: the mo
 the start bench at ff did not finish within their 60 minutes, so bandwidth, margin, jitter, lock
 and the start rows gave no value, and `start_duty_cold` read 2.195 % at ss and -40 C against 2 %.
 Scratch quad runs shared the cores with that CI run for its first eight minutes only. Both
-time-outs are of the two power-up decks' long runs, which attempt 5's lq_duty made slower
-(doc/failures/quad-fix-ci-timeouts.md). The cells are as before attempt 5, and the pending row
-stands with its figures. Attempt 4's fixed units left the nominal code at ss 4 with 55 % input, so
-one sample ran to code 0 and 3.273 degrees; two more units move every corner up by about two codes.
+time-outs are of the two power-up decks' long runs; attempt 5's lq_duty made the model's ring start
+run 18 % slower (doc/failures/quad-fix-ci-timeouts.md). The cells are as before attempt 5, and the
+pending row stands with its figures. Attempt 4's fixed units left the nominal code at ss 4 with 55
+% input, so one sample ran to code 0 and 3.273 degrees; two more units move every corner up by
+about two codes.
 
 ## 7. Attempt 6: the four-finger stage against the cold start
 

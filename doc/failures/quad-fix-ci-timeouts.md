@@ -23,8 +23,5 @@ steps in all against 137843 at tt, and 618 s of CPU time (from 00:33 UTC, four p
 machine) against 1110 s (from 00:10 UTC, about ten), with the start curve's windows within 0.1 % of
 the run at 50 ps (first window +0.03 % at 50 ps and -0.02 % at 1 ns, lowest -0.85 and -0.88 %). The
 settled ring reads 0.25 % lower (990.8 against 993.3 MHz); the model takes only the ratio. The
-start bench's time-out is 90 minutes. The same step in the start bench was tried and not kept: it
-moved the tt pin duty error from 0.722 to 1.098 % and lq_duty's output duty from 49.12 to 47.13 %
-(00:33 and 23:47 UTC); with 0.05 and 0.2 ns it reads 1.017 and 0.755 %, so the one-period duty
-measure moves with any step, and the step stays until the bench reads duty over many periods
-(doc/attempts/ci-time.md, attempt 4). Attempt 5 is not in the cells.
+start bench's time-out is 90 minutes; its own step stays at 0.1 ns, as its one-period duty moves
+with any step (doc/attempts/ci-time.md, attempt 4). Attempt 5 is not in the cells.
