@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCK_BENCHES   := bias cp lpf park pfd ndiv pre16 duty div2 obuf qdet cmp blockchar noise
-SIGNOFF_BENCHES := ring loop spur quad model logic
+SIGNOFF_BENCHES := ring loop spur quad model pump logic
 
 .PHONY: all loop loop-settle crossings test unit pending swap lock \
         $(addprefix sim-,$(BLOCK_BENCHES) $(SIGNOFF_BENCHES))

@@ -33,6 +33,16 @@ def fail(bench, message):
     sys.exit(f"{bench}: {message}")
 
 
+def processes():
+    """ngspice processes a bench may run at once: the cores signoff hands it, OMP_NUM_THREADS."""
+    text = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise SystemExit(f"OMP_NUM_THREADS = '{text}' is not a count of cores")
+    return max(1, count)
+
+
 def spiceinit(folder):
     # Runs of one folder start side by side: rewriting the file in place let an ngspice starting
     # at that moment read it empty (no hsa mode, other results), so it is replaced whole, once.

@@ -21,7 +21,7 @@ import loopdeck as ld      # noqa: E402
 NDIV         = 12
 F_RING       = 2 * NDIV * ld.FREF
 STEP_S       = 1e-9        # phase step: the reference 1 ns ahead of the first feedback edge
-JOBS         = 3
+JOBS         = benchenv.processes()  # ngspice processes at once
 # (a) behavioural ring and dividers, from release: at tt the last 20 cycles' worst offset was
 # 2.8 ps ending at 2 us and 3.6 ps at 3 us (run of 21 Dec 2026, 03:04 UTC); the row allows 50
 T_SETTLE     = 2.0e-6
@@ -344,7 +344,7 @@ def two_runs(env, t_start):
 
     creep_count = int(np.ceil(T_COMPARE / ld.TREF)) + 3
     # (function, needs, processes), listed in the order free processes take them up: the preset
-    # search (a further round of park runs takes all three), the transistor runs, then the
+    # search (a further round of park runs takes every process), the transistor runs, then the
     # tables and the pump's long charge run
     tasks = {
         "coarse":   (lambda r: ld.coarse_code(os.path.join(search, "coarse"), inc, env.vdd,

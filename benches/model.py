@@ -22,8 +22,8 @@ from model import drift, fit, jitter, linear, search  # noqa: E402
 RATIOS           = range(12, 25, 2)
 JITTER_RATIO     = 24
 NDIVS            = range(6, 13)
-PROCESSES        = 4          # ngspice processes at once over every characterisation
-NOISE_PROCESSES  = 3          # the noise run's own limit within those
+PROCESSES        = benchenv.processes()   # ngspice processes at once, every characterisation
+NOISE_PROCESSES  = min(3, PROCESSES)      # the noise run's own limit within those
 NOISE_RESERVE    = 1          # slots kept for the noise run while none of its runs goes
 LOCK_SCRIPT      = os.path.join(ROOT, "tests", "logic", "run_lock.py")
 

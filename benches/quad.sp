@@ -15,6 +15,8 @@ vpduty pduty 0 {duty_in_pct}
 vpring pring 0 {tring}
 vpedge pedge 0 {tedge}
 vppw   ppw   0 {thigh-tedge}
+* steps of up to 1/83 of a ring period: 10 ps with I at 600 MHz, 20 ps at 300
+.csparam tstep={6e-9/f_i_mhz}
 
 * ---- the ring's output stage, copied from cells/lq_ring.spice with the same sizes
 xpo1 o1  n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -65,6 +67,8 @@ cdec dec 0 10f
 
 .control
 set num_threads=1
+save v(vdd) v(ppw) v(pduty) v(pring) v(pedge) v(osc) v(yi) v(yq) v(yib) v(yqb) v(dec)
+let ts = tstep
 let vsup = 0
 let th = 0
 let pw = 0
@@ -73,7 +77,7 @@ let pw = 0
 * Each run is a plot of its own, so what carries over lives in the const plot.
 let pass = 0
 while pass < 2
-  tran 10p 12n
+  tran $&const.ts 12n
   let const.vsup = v(vdd)[0]
   let const.th = 0.5*v(vdd)[0]
   if pass = 0
@@ -107,7 +111,7 @@ stop when time = 152n
 stop when time = 201n
 stop when time = 250n
 stop when time = 299n
-tran 10p 343n
+tran $&ts 343n
 while bit >= 0
   let n = length(v(dec))
   let dv = v(dec)[n-1]

@@ -17,7 +17,7 @@ import benchenv  # noqa: E402
 VCTLS       = (0.5, 0.7, 0.9, 1.1, 1.3)
 VCTL_MID    = 0.9
 CODES       = tuple(range(64))
-JOBS        = 4                # ngspice processes at once
+JOBS        = benchenv.processes()  # ngspice processes at once
 CHUNK       = 8                # codes a table job
 T_EN        = 0.5e-9           # en rises
 T_FIRST     = 1.5e-9           # first code window
@@ -479,10 +479,8 @@ def measure(env, folder, codes=CODES, drift=True, jobs=JOBS, dfdib=True):
 
 def main():
     env = benchenv.read("ring")
-    # LQ_JOBS lowers the process count where a machine's share is smaller
-    jobs = int(os.environ.get("LQ_JOBS", JOBS))
     try:
-        figs = measure(env, env.folder, jobs=jobs)
+        figs = measure(env, env.folder, jobs=JOBS)
     except (MeasureError, OSError) as err:
         benchenv.fail("ring", str(err))
     for name, val in figs.items():

@@ -38,7 +38,8 @@ xcmp  vdd 0 0 xp xn dec lq_cmp
 .control
 set num_threads=1
 save v(vdd) v(xbb.su) i(vbcp) i(vbrg) i(vbdu) v(osc) v(ck) v(yi) v(yq) v(yib) v(yqb)
-tran 0.1n 6.8u
+* steps of up to 1 ns while the supply and bias settle; the ring's edges set finer ones
+tran 0.1n 6.8u 0 1n
 
 * ---- bias: start-up node at the end, currents over the 0.3 us before release
 let th = 0.5*v(vdd)[length(time)-1]
@@ -63,13 +64,17 @@ echo "ib_duty_ua = $&ib_duty_ua"
 echo "ib_low_pct = $&ib_low_pct"
 echo "ib_high_pct = $&ib_high_pct"
 
-* ---- ring: mean frequency in the search's first two windows and 1.86 to 2.5 us after ring_en
-* Rising edges of osc, each at the first point above mid-supply; windows from ring_en (4 us):
-* the first SAR count at 0.7 to 1.34 us, the second at 1.54 to 2.18 us.
+* ---- crossings of mid-supply, each interpolated between the two points around it
 let np = length(time)
-let hi = v(osc) gt th
-let rise = hi[1,np-1] gt hi[0,np-2]
-let te = time[1,np-1]
+let t0 = time[0,np-2]
+let t1 = time[1,np-1]
+
+* ---- ring: mean frequency in the search's first two windows and 1.86 to 2.5 us after ring_en
+* Windows from ring_en (4 us): the first SAR count at 0.7 to 1.34 us, the second at 1.54 to 2.18 us.
+let a = v(osc)[0,np-2]
+let b = v(osc)[1,np-1]
+let rise = (a lt th)*(b ge th)
+let te = t0 + (th - a)*(t1 - t0)/(b - a + (b eq a))
 let win = vector(3)
 let fw = vector(3)
 let win[0] = 4.7u
@@ -100,7 +105,39 @@ echo "f_second_mhz = $&f_second_mhz"
 echo "f_end_mhz = $&f_end_mhz"
 echo "ring_window_err_pct = $&ring_window_err_pct"
 
+* ---- duty over whole periods, 6.6 to 6.8 us: high time from the first rise to the last
+* One period's duty moves by tenths of a percent with the time step; the mean of about 90 does not.
+let dpin = vector(5)
+let k = 0
+foreach pin yi yq yib yqb ck
+  let a = v($pin)[0,np-2]
+  let b = v($pin)[1,np-1]
+  let tc = t0 + (th - a)*(t1 - t0)/(b - a + (b eq a))
+  let up = (a lt th)*(b ge th)*(tc ge 6.6u)*(tc le 6.8u)
+  let r_first = vecmin(up*tc + (1 - up))
+  let r_last = vecmax(up*tc)
+  let dn = (a ge th)*(b lt th)*(tc gt r_first)*(tc lt r_last)
+  let n_up = mean(up)*length(up)
+  let n_dn = mean(dn)*length(dn)
+  * a pin with fewer than ten periods, or a fall missing between rises, reads 100 %
+  let dpin[k] = 100
+  if n_up > 10
+    if abs(n_dn - (n_up - 1)) < 0.5
+      let dpin[k] = (mean(dn*tc)*length(dn) - mean(up*tc)*length(up) + r_last)/(r_last - r_first)*100
+    end
+  end
+  let k = k + 1
+end
+let duty_i_pct = dpin[0]
+let duty_q_pct = dpin[1]
+let duty_ib_pct = dpin[2]
+let duty_qb_pct = dpin[3]
+let ck_duty_pct = dpin[4]
+let dd = abs(dpin[0,3] - 50)
+let duty_err_pct = vecmax(dd)
+
 * ---- clock path, 0.1 us after release: ring over 8 cycles after an I edge, I over 4
+* quad_raw_deg, printed only, is of one I period.
 meas tran r_i when v(yi)=$&th rise=1 td=6.6u
 meas tran r_i5 when v(yi)=$&th rise=5 td=6.6u
 meas tran o_r1 when v(osc)=$&th rise=1 td=$&r_i
@@ -109,16 +146,8 @@ meas tran r_q when v(yq)=$&th rise=1 td=$&r_i
 meas tran r_ib when v(yib)=$&th rise=1 td=$&r_q
 meas tran r_qb when v(yqb)=$&th rise=1 td=$&r_ib
 meas tran r_i2 when v(yi)=$&th rise=1 td=$&r_qb
-meas tran f_i when v(yi)=$&th fall=1 td=$&r_i
-meas tran f_q when v(yq)=$&th fall=1 td=$&r_q
-meas tran f_ib when v(yib)=$&th fall=1 td=$&r_ib
-meas tran f_qb when v(yqb)=$&th fall=1 td=$&r_qb
-meas tran c_r1 when v(ck)=$&th rise=1 td=6.6u
-meas tran c_f1 when v(ck)=$&th fall=1 td=$&c_r1
-meas tran c_r2 when v(ck)=$&th rise=1 td=$&c_f1
 let f_i_mhz = 4/(r_i5 - r_i)/1e6
 let div_err_pct = abs((r_i5 - r_i)/(o_r9 - o_r1) - 1)*100
-let ck_duty_pct = (c_f1 - c_r1)/(c_r2 - c_r1)*100
 let tp = r_i2 - r_i
 let e = vector(4)
 let e[0] = abs((r_q - r_i)/tp*360 - 90)
@@ -126,15 +155,13 @@ let e[1] = abs((r_ib - r_q)/tp*360 - 90)
 let e[2] = abs((r_qb - r_ib)/tp*360 - 90)
 let e[3] = abs((r_i2 - r_qb)/tp*360 - 90)
 let quad_raw_deg = vecmax(e)
-let dd = vector(4)
-let dd[0] = abs((f_i - r_i)/tp*100 - 50)
-let dd[1] = abs((f_q - r_q)/tp*100 - 50)
-let dd[2] = abs((f_ib - r_ib)/tp*100 - 50)
-let dd[3] = abs((f_qb - r_qb)/tp*100 - 50)
-let duty_err_pct = vecmax(dd)
 echo "f_i_mhz = $&f_i_mhz"
 echo "div_err_pct = $&div_err_pct"
 echo "ck_duty_pct = $&ck_duty_pct"
+echo "duty_i_pct = $&duty_i_pct"
+echo "duty_q_pct = $&duty_q_pct"
+echo "duty_ib_pct = $&duty_ib_pct"
+echo "duty_qb_pct = $&duty_qb_pct"
 echo "quad_raw_deg = $&quad_raw_deg"
 echo "duty_err_pct = $&duty_err_pct"
 .endc

@@ -255,7 +255,24 @@ stage lowers the mismatch floor and widens the spread. A stage whose complementa
 lq_div2's output pairs are, would hold I against IB without the larger stage; it changes lq_obuf's
 ports, so it needs a design review first.
 
-## 8. What remains and what was not run
+## 8. Attempt 7: attempt 5 with lq_div2's stronger second inverters
+
+Attempt 7 is attempt 5's cells with lq_div2's second output inverters at 4.5 / 2.25 um (for 3 /
+1.5), the variant of section 7 that met the cold start row in the scratch decks. The quad bench at
+ss with I at 600 MHz and ten samples a point (signoff sim with `-j 3` on a scratch copy, 24 Dec
+2026, 06:16 to 06:34 UTC) gives the following.
+
+| input | trim_code, nominal and samples | worst quad_err_deg | duty_err_pct, nominal and worst |
+|---|---|---|---|
+| 45 % | 57; 54 to 63 | 2.668 | 1.500; 2.147 (sample 6) |
+| 55 % | 6; 0 to 16 | 3.083 (sample 5) | 1.520; 2.120 |
+
+Against attempt 5 at the same points (2.565 and 2.738 degrees, duty within 2 %), the stronger
+inverters raise the hot pins' duty error, as section 7's table showed at ss and 105 C (51.34 %
+against 50.82 %), so that four samples miss the duty row and one the quadrature row. Attempt 7 was
+not run at other points or corners and is not in the cells.
+
+## 9. What remains and what was not run
 
 The figures in this section are of attempt 5's cells, which are not in the cells.
 
