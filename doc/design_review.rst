@@ -6,7 +6,8 @@ This document holds in one table every finding of the design reviews of lepus-qu
 first review of the plan (R1 to R15), the second review of the plan (S1 to S3), the review of the
 first-cut netlists and benches (D1 to D17), the review of the revised plan (E1 to E3) and the
 review of the band search's end-of-bank rule (B1 to B9), with the faults found after landing, at
-power-up, in the quadrature trim, at the range's end and under mismatch at ss (P1 to P5). Each row
+power-up, in the quadrature trim, at the range's end and under mismatch at ss (P1 to P5), and the
+review of the tied output buffers proposed for P5 (P6). Each row
 gives the failing case with its numbers, its severity, the fix or the reason for none, the test or
 run that covers it, and where the finding stands.
 
@@ -537,4 +538,14 @@ The following table lists the findings in the order of the reviews.
      - high
      - None kept: four-finger lq_obuf met 3° but widened the cold duty error.
      - ``quad_trimmed_mismatch_corners``.
-     - Open: pending row, six attempts.
+     - Open: pending row, seven attempts.
+   * - P6, tied complementary output buffers (a plan for P5)
+     - A weak cross-coupled pair between the two first stages of I and IB (a third of a stage)
+       cuts the buffers' share of the I-to-IB skew by 7 to 20 %, against 50 % for the four-finger
+       stage, and adds its own offset; at 0.79 of a stage a side no longer switches alone (hand
+       analysis, 24 Dec 2026).
+     - high
+     - Not built: with lq_obuf's mismatch taken out the worst sample still reads 2.975° at ss,
+       600 MHz, 50 % input (attempts, section 5.1), so the buffers alone cannot carry the row.
+     - Quad bench at ss, 600 MHz, mismatch on one block at a time.
+     - Open.

@@ -24,7 +24,7 @@ each corner and where it stands. tt is 1.8 V, 27 C; ss 1.71 V, 105 C, slow devic
 ff 1.89 V, -40 C, fast devices, low R and C. The analog blocks are schematics with junction areas
 and estimated wire loads ("met on the schematic"): the ring's layout is a later issue. The runs
 are named in the last column: "CI" is the clean-clone run of `.ci/run` with an empty HOME started
-on 24 Dec 2026 at 01:17 UTC (commit 273d537); other times are `signoff sim` runs of the same
+on 24 Dec 2026 at 06:50 UTC (commit a0afc3d); other times are `signoff sim` runs of the same
 cells.
 
 | row | figure | limit | tt | ss | ff | status | run |
@@ -41,9 +41,9 @@ cells.
 | jitter | model.jitter_ps | <= 14 ps | 8.34 | 6.58 | 11.33 | met | CI |
 | lock_control_low / _high | model.vctl_min_v / vctl_max_v | 0.5 to 1.3 V | 0.857 to 0.930 | 0.819 to 0.894 | 0.883 to 1.001 | met | CI |
 | lock_time | model.lock_us | <= 20 us | 14.16 | 14.68 | 14.26 | met | CI |
-| pump_trim_law (project) | model.pump_trim_ratio (tt only) | 2.59 to 3.16 | 2.807 | (2.785) | (2.821) | met | CI |
-| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.356 | met | CI |
-| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, six attempts in doc/attempts/) | CI |
+| pump_trim_law (project) | pump.trim_ratio, furthest from 23/8 of 0.5 / 0.9 / 1.3 V | 2.59 to 3.16 | 2.800 | 2.760 | 2.815 | met | CI |
+| quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.416 | met | CI |
+| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, seven attempts in doc/attempts/) | CI |
 | duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
 | duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.834 | 1.624 | 0.635 | met | CI |
 | ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -86.40 | -82.37 | -86.26 | met | CI |
@@ -53,6 +53,12 @@ cells.
 | model_agreement | loop.step_err_pct | <= 20 % | 8.65 | 9.80 | 7.19 | met | CI |
 | power | loop.power_mw (tt only) | <= 18 mW | 9.30 | - | - | met | CI |
 | logic_bench / logic_reset | logic.failures / unknown_outputs | 0 / 0 | 0 / 0 | - | - | met (no corner bears on them) | CI |
+| powerup_bias_state (project) | powerup.su_v, worst of three starts | <= 0.2 V | 0.0069 | 0.0054 | 0.0086 | met | CI |
+| powerup_bias_low / _high (project) | powerup.ib_low_pct / ib_high_pct | >= 65 % / <= 150 % | 98.3 / 100.5 | 82.8 / 101.3 | 99.0 / 120.7 | met | CI |
+| start_ring_window (project) | start.ring_window_err_pct | <= 0.5 % | 0.0044 | 0.141 | 0.0033 | met | CI |
+| start_divide (project) | start.div_err_pct | <= 1 % | 0.000 | 0.131 | 0.096 | met | CI |
+| start_duty (project) | start.duty_err_pct, mean over whole I periods | <= 2 % | 0.514 | 0.783 | 0.624 | met | CI |
+| the five above at -40 C (project) | powerup.*, start.* at tt and ss (ff is at -40 C) | as above | 0.0071, 83.4 / 101.9, 0.016, 0.220, 0.204 | 0.0056, 72.5 / 87.4, 0.0077, 0.044, 0.674 | - | met | CI |
 | flow_route / _setup / _hold | flow.* | 0 / >= 0 / >= 0 | - | - | - | not built (pending) | - |
 
 The stretch rows are printed and gate nothing. Jitter against 10 ps is met at tt and ss and missed
@@ -73,9 +79,9 @@ figures of the CI run; the bench times are its own, inside CI with the other ben
 
 | corner | preset code, vctl, itrim | phase error, last 20 cycles | settled after | count, sign | power | step error (model) | bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 43, 0.873 V, 8 | 1.35 ps | 0.595 us | 1, 1 | 9.30 mW | 8.65 % | 28.7 min |
-| ss | 61, 0.859 V, 15 | 8.49 ps | 0.655 us | 1, 1 | 7.93 mW | 9.80 % | 28.4 min |
-| ff | 26, 0.977 V, 4 | 4.84 ps | 0.615 us | 1, 1 | 11.03 mW | 7.19 % | 29.8 min |
+| tt | 43, 0.873 V, 8 | 1.35 ps | 0.595 us | 1, 1 | 9.30 mW | 8.65 % | 28.8 min |
+| ss | 61, 0.859 V, 15 | 8.49 ps | 0.655 us | 1, 1 | 7.93 mW | 9.80 % | 26.3 min |
+| ff | 26, 0.977 V, 4 | 4.84 ps | 0.615 us | 1, 1 | 11.03 mW | 7.19 % | 32.0 min |
 
 The settling run ended at 3 us until 21 Dec 2026 (3.62, 5.96 and 0.86 ps at tt, ss and ff, loop
 bench runs of 20 Dec 2026, 22:14 to 22:47 UTC); at 2 us ss is less settled and still within the
@@ -108,9 +114,10 @@ beside the CI run (04:53 UTC) timed out at 90 minutes.
 
 The model's figures are taken over the ratios 12 to 24 with the band and itrim that the search
 chooses. The jitter on I at 600 MHz (10 kHz to 25 MHz) is an estimate from simulated
-sensitivities and device noise; the table gives it by source. The pump's trim law
-(`pump_trim_ratio`, gain at itrim 15 over itrim 0, design 23/8 = 2.875) is 2.807, 2.785 and 2.821
-at tt, ss and ff; its row is judged at tt.
+sensitivities and device noise; the table gives it by source. The pump's trim law at ratio 24's
+lock control (`pump_trim_ratio`, gain at itrim 15 over itrim 0, design 23/8 = 2.875) is 2.807,
+2.785 and 2.821 at tt, ss and ff; its row is judged on the pump bench (`benches/pump.py`), which
+runs the same pump tables alone at every corner.
 
 | corner | bandwidth | margin | jitter: all, ring, bias, pump, R, reference and dividers | lock control | lock time | drift case | run |
 |---|---|---|---|---|---|---|---|
@@ -125,39 +132,43 @@ the table gives the row it must fail and the run that showed it failing.
 
 | fault | slip | row | figure with the fault | run |
 |---|---|---|---|---|
-| qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 3.50 to 9.92 deg over the 12 points, every one outside | CI |
-| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | pump_trim_law (project, tt) | 10.02 against 2.59 to 3.16 | CI |
+| qdet_xnor_wrong_pin | one XNOR pull-down gate of lq_qdet on q, not qb | quad_trimmed | 3.50 to 9.98 deg over the 12 points, every one outside | CI |
+| cp_trim_fixed_one | lq_cp's fixed trim units written as one, not eight | pump_trim_law (project) | 16.27 to 18.79 against 2.59 to 3.16 | CI |
 | cp_park_switch_phase | lq_cp's series park switches on the wrong phase (a dead pump) | ref_spur | 0 dBc at tt, ss and ff (no pull-in) | CI |
 | logic_count_threshold_one | loss of lock on a count off by one, not two | logic_bench | 1 failure | CI |
 
 `cp_trim_fixed_one` failed `bandwidth_low` before (1.891 MHz at tt, model bench on a patched copy,
-20 Dec 2026, 20:53 UTC); it now fails the project's row on the pump's trim law at tt, so that CI
-runs the model once for it and not at three corners.
+20 Dec 2026, 20:53 UTC); it now fails the project's row on the pump's trim law, measured by the
+pump bench (1.3 minutes a corner), so that CI runs no model for it.
 
 The layout fault comes with the ring's layout.
 
 ### Bench times and CI
 
-The table gives each bench's time a corner inside the CI run of 24 Dec 2026 from 01:17 UTC, where
-every bench shares the 8 cores with the others, against the budgets of the issue and the plan.
+Every bench runs at most as many ngspice processes as the cores that signoff hands its run
+(OMP_NUM_THREADS, one in `signoff run`), so the command benches run their simulations one after
+another. The table gives each bench's time a corner inside the CI run of 24 Dec 2026 from 06:50
+UTC, with at most eight runs on the 8 cores, against the budgets of the issue and the plan.
 
 | bench | time a corner inside CI | budget |
 |---|---|---|
-| ring | 14.7 to 26.2 min | 6 min (issue), 4 min (plan) |
-| model | 43.2 to 58.2 min | 8 min |
-| loop | 41.9 to 46.1 min | 15 min (issue), 20 min (plan) |
-| start | 18.0 to 37.5 min | none given |
+| ring | 12.8 to 18.0 min | 6 min (issue), 4 min (plan) |
+| model | 37.2 to 48.2 min | 8 min |
+| loop | 26.3 to 32.0 min | 15 min (issue), 20 min (plan) |
+| spur | 4.2 to 4.7 min a run | 3 min (plan) |
+| quad | 0.9 to 1.9 min a run | 2 min (plan) |
+| start | 14.4 to 33.3 min | none given |
+| pump | 1.3 min | none given |
 | logic | 0.5 min | 2 min |
 
-CI's wall time is 6672 s (111 minutes) in a clean clone with an empty HOME (commit 273d537):
-over the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120 by 9
-minutes. `signoff run` took 5908 s for the rows and 752 s for the four planted faults, which run
-after the rows. The rows end with the start bench at ff, one ngspice run that begins after every
-locked row's runs (61 minutes in) and takes 37.5 minutes. Every bench ran 1.3 to 1.6 times as long
-as in the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s; ring 10.9 to 16.5,
-model 31.7 to 42.7, loop 28.4 to 29.8 minutes), though the model's ring start run is now shorter
-(doc/attempts/ci-time.md, attempt 4). The target is out of reach with these benches (pending row
-`bench_time`).
+CI's wall time is 5398 s (90 minutes) in a clean clone with an empty HOME (commit a0afc3d): over
+the 45 minutes that the issue allows and the aim of 30, and under CI's own limit of 120 by 30
+minutes. `signoff run` took 4912 s for the rows and 472 s for the four planted faults, which run
+after the rows. The cores were all busy until 75 minutes in; the start bench's runs begin after
+every locked row's runs (48 minutes in), and its run at ff (33.3 minutes) ended the rows alone. The
+machine's speed varies from day to day: the same benches ran 1.3 to 1.6 times as long on 24 Dec
+2026 from 01:17 UTC as on 23 Dec from 13:13 UTC (doc/attempts/ci-time.md, attempts 4 and 5). The
+target is out of reach with these benches (pending row `bench_time`).
 
 ### Open items
 
@@ -180,7 +191,7 @@ design failures [doc/failures/](doc/failures/) and attempts at missed targets
 - `make test` is what `.ci/run` calls: the unit tests, `signoff run` whole on each configuration
   in `signoff/`, then the pending list `signoff/pending`.
 - `make sim-BENCH CORNER=tt|ss|ff` runs one bench through `signoff sim`: the signoff benches ring,
-  loop, spur, quad, model and logic, and the block benches bias, cp, lpf, park, pfd, ndiv, pre16,
+  loop, spur, quad, model, pump and logic, and the block benches bias, cp, lpf, park, pfd, ndiv, pre16,
   duty, div2, obuf, qdet, cmp, blockchar and noise.
 - Longer runs outside CI: `make loop-settle CORNER=..` (the whole transistor settle, 30 to 40
   minutes a corner), `make crossings` (every block bench at the four crossings of process, supply
@@ -201,7 +212,7 @@ The folders of the repository are listed below.
 | `cells/` | one SPICE subcircuit a block, written by hand; `lq_top.spice` holds only instances |
 | `rtl/` | the control logic `lq_ctrl` in SystemVerilog, one module a file, with its rules (rtl/README.md) |
 | `model/` | the edge-by-edge loop model, its fit to the block tables, jitter by source (model/README.md) |
-| `benches/` | the signoff benches (ring, loop, spur, quad, model, logic) and a bench a block (`blocks.toml`, `crossings.toml`) |
+| `benches/` | the signoff benches (ring, loop, spur, quad, model, pump, logic, powerup, start) and a bench a block (`blocks.toml`, `crossings.toml`) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | unit tests of every measurement and the model, the logic's cocotb bench, behavioural blocks and the swap test, planted test bugs (`tests/faults/`), generated corner tables (`tests/cases/`) |
 | `doc/` | ports and conventions, the design review table, crossings, noise, design failures and attempts |

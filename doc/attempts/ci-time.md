@@ -134,6 +134,34 @@ the run of 23 Dec 2026 from 13:13 UTC on nearly the same benches (4747 s), thoug
 on the machine; the machine's speed differed between the two runs, and the whole run is 9
 minutes inside CI's 120.
 
+### Attempt 5 (24 Dec 2026)
+
+Commit 273d537, whose clean-clone run here took 6672 s, ran past CI's 7200 s when it landed, and
+the command benches still ran more ngspice processes than the core that signoff hands each run
+(ring and model four, loop and spur three). A quad run at tt, 600 MHz and 45 % took 107 s of CPU
+time alone, 108 s each with eight at once and 155 s each with 22 at once (scratch runs, 24 Dec
+2026, 05:51 to 06:05 UTC): more processes than cores only slow every run. The following table
+gives what changed.
+
+| change | effect |
+|---|---|
+| every command bench holds its ngspice processes to OMP_NUM_THREADS (benchenv.processes) | one process a run in `signoff run`: eight on the 8 cores; alone at tt the ring bench took 17.8 min, the loop 32.2 and the model 41.1 one run after another (06:06 to 06:47 UTC, four to nine processes on the machine), the same figures as CI of 273d537 |
+| `pump_trim_law` on a pump bench of its own (benches/pump.py: the model's pump tables alone, 1.3 min a corner), at every corner | the planted pump fault reruns three pump runs and no model (154 s in the fault phase) |
+| quad: vectors saved for the measures only, steps of up to 1/83 of a ring period (10 ps with I at 600 MHz as before, 20 ps at 300) | at 600 MHz every figure as before; at tt, 300 MHz, 45 %: quad_raw_deg 10.18 to 10.01, duty_err_pct 0.217 to 0.244, quad_err_deg 0.240 to 0.284, code 51 in both; the saves alone 1709 against 1831 s of CPU time for eleven runs at 600 MHz (22 processes on the machine); in CI a run takes 0.9 to 1.1 minutes at 300 MHz and 1.6 to 1.9 at 600 |
+| start: the duty over whole I periods from 6.6 to 6.8 us (about 90), crossings interpolated between points, steps of up to 1 ns | start_duty 0.514 / 0.783 / 0.624 % at tt / ss / ff against the one-period 0.722 / 1.552 / 0.956, and at -40 C 0.204 / 0.674 against 1.020 / 0.787 |
+
+The clean-clone run of 24 Dec 2026 from 06:50 UTC (commit a0afc3d, empty HOME) gave SIGNOFF OPEN
+with exit 0 in 5398 s (90 minutes): rows 4912 s, faults 472 s, the same five items open as before.
+The ring bench took 12.8 to 18.0 minutes a corner, the model 37.2 to 48.2, the loop 26.3 to 32.0,
+spur 4.2 to 4.7 a run, quad 0.9 to 1.9 a run and start 14.4 to 33.3. All 8 cores were busy until
+75 minutes in. The start bench's runs began 48 minutes in, once every locked row's run had begun,
+and its run at ff (33.3 minutes) ended the rows with the other cores idle for 6.5 minutes. The run
+is about 75 minutes of the 8 cores' work, of which the quad bench's 132 runs are about 175 CPU
+minutes, the model's three 124, the start bench's five 107, the loop's three 87 and the ring's 45.
+Two power-up runs of the ring dominate the longest runs: the model's ring start took 12.5, 9.8 and
+24.0 minutes at tt, ss and ff, and the start bench at ff 33.3, both at about 23 points a ring cycle
+over 2.5 us of oscillation.
+
 ## 4. Why the target is out of reach
 
 Each bench's CPU time alone at tt, on 21 Dec 2026, is the work that CI cannot do without. The

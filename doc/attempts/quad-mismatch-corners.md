@@ -272,7 +272,19 @@ inverters raise the hot pins' duty error, as section 7's table showed at ss and 
 against 50.82 %), so that four samples miss the duty row and one the quadrature row. Attempt 7 was
 not run at other points or corners and is not in the cells.
 
-## 9. What remains and what was not run
+## 9. The tied output buffers, reviewed and not built
+
+Section 7 ended on a plan: two complementary buffers whose first stages are joined by a weak
+cross-coupled pair, as lq_div2 joins its output pairs, so that I and IB switch together without a
+larger first stage. The plan went to a design review that read only the specification and the plan
+(24 Dec 2026, design review row P6). By hand analysis a pair at a third of the first stage cuts the
+buffers' share of the I-to-IB skew by 7 to 20 %, where the four-finger stage gives about 50 %; the
+pair's own devices add an offset, and at 0.79 of a stage or more a side no longer switches without
+its complement. The review also found that the plan's budget does not close: section 5.1 already
+shows 2.975 degrees at ss, 600 MHz and 50 % input with lq_obuf's mismatch taken out, so most of the
+error lies outside the buffers. The plan was not built.
+
+## 10. What remains and what was not run
 
 The figures in this section are of attempt 5's cells, which are not in the cells.
 
