@@ -538,7 +538,7 @@ The following table lists the findings in the order of the reviews.
      - high
      - None kept: four-finger lq_obuf met 3° but widened the cold duty error.
      - ``quad_trimmed_mismatch_corners``.
-     - Open: pending row, seven attempts.
+     - Open: pending row, nine attempts.
    * - P6, tied complementary output buffers (a plan for P5)
      - A weak cross-coupled pair between the two first stages of I and IB (a third of a stage)
        cuts the buffers' share of the I-to-IB skew by 7 to 20 %, against 50 % for the four-finger

@@ -43,7 +43,7 @@ cells.
 | lock_time | model.lock_us | <= 20 us | 14.16 | 14.68 | 14.26 | met | CI |
 | pump_trim_law (project) | pump.trim_ratio, furthest from 23/8 of 0.5 / 0.9 / 1.3 V | 2.59 to 3.16 | 2.800 | 2.760 | 2.815 | met | CI |
 | quad_trimmed | quad.quad_err_deg, worst of 300/600 MHz, 45/55 % | <= 3 deg | 0.383 | 1.075 | 0.416 | met | CI |
-| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, seven attempts in doc/attempts/) | CI |
+| quad_trimmed_mismatch, _corners (project) | same, 10 fixed-seed samples a point (locked row at tt, project row at ss and ff) | <= 3 deg | 2.932 | 6.647 | 2.133 | met at tt and ff, missed at ss at 600 MHz (pending, nine attempts in doc/attempts/) | CI |
 | duty | quad.duty_err_pct | <= 2 % | 0.453 | 0.938 | 0.375 | met | CI |
 | duty_mismatch, _corners (project) | same, 10 samples a point (locked row at tt, project row at ss and ff) | <= 2 % | 0.834 | 1.624 | 0.635 | met | CI |
 | ref_spur | spur.ref_spur_dbc, worst of lock at 0.5 / 0.9 / 1.3 V | <= -32 dBc | -86.40 | -82.37 | -86.26 | met | CI |

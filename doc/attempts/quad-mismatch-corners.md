@@ -284,7 +284,31 @@ its complement. The review also found that the plan's budget does not close: sec
 shows 2.975 degrees at ss, 600 MHz and 50 % input with lq_obuf's mismatch taken out, so most of the
 error lies outside the buffers. The plan was not built.
 
-## 10. What remains and what was not run
+## 10. Attempts 8 and 9: a smaller first stage, and attempt 5 under the new duty measure
+
+The start bench now reads the duty over about 90 whole I periods, not one (CI-time attempt 5).
+Attempt 5's cells on that bench (scratch copy, 24 Dec 2026, 08:27 to 08:54 UTC) give 0.195 % at tt,
+1.312 % at tt and -40 C, 0.787 % at ss and 1.979 % at ss and -40 C: the cold row that CI of 45565aa
+missed at 2.195 % on one period holds, by 0.02 %.
+
+Attempts 8 and 9 keep attempt 5's lq_duty and the cells' lq_div2, and give lq_obuf's first stage
+twice (6.6 / 2.2 um, two fingers) and three times (9.9 / 3.3 um, three fingers) the width of the
+cells', for four in attempt 5. The quad bench at ss with I at 600 MHz and ten samples a point, and
+the start bench at ss and -40 C, give the following (scratch copies, 24 Dec 2026, 08:24 to 09:38
+UTC).
+
+| attempt | first stage | worst quad_err_deg, 45 / 55 % | worst duty_err_pct, 45 / 55 % | start_duty at ss, -40 C |
+|---|---|---|---|---|
+| 5 | 13.2 / 4.4 um | 2.565 / 2.738 (section 6) | within 2 | 1.979 % |
+| 8 | 6.6 / 2.2 um | 2.479 / 3.127 (sample 1) | 1.827 / 1.805 | 1.177 % |
+| 9 | 9.9 / 3.3 um | 2.403 / 2.781 | 1.727 / 1.703 | 1.535 % |
+
+Attempt 9 meets both rows at the point where the cells miss and keeps 0.47 % to the cold start
+row. It ran at no other point or corner, nor on the block benches, and is not in the cells: the
+whole quad bench at three corners, the start bench at every corner, the duty, div2 and obuf
+benches and a CI run come before it can land.
+
+## 11. What remains and what was not run
 
 The figures in this section are of attempt 5's cells, which are not in the cells.
 
