@@ -23,5 +23,6 @@ steps in all against 137843 at tt, and 618 s of CPU time (from 00:33 UTC, four p
 machine) against 1110 s (from 00:10 UTC, about ten), with the start curve's windows within 0.1 % of
 the run at 50 ps (first window +0.03 % at 50 ps and -0.02 % at 1 ns, lowest -0.85 and -0.88 %). The
 settled ring reads 0.25 % lower (990.8 against 993.3 MHz); the model takes only the ratio. The
-start bench's time-out is 90 minutes; its own step stays at 0.1 ns, as its one-period duty moves
-with any step (doc/attempts/ci-time.md, attempt 4). Attempt 5 is not in the cells.
+start bench's time-out is 90 minutes, and it now reads its duty over whole periods at steps of up
+to 1 ns (start-duty-one-period.md); on that measure attempt 5's cold duty at ss is 1.979 %
+(doc/attempts/quad-mismatch-corners.md, section 10). Attempt 5 is not in the cells.
