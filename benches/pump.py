@@ -31,8 +31,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for v, ratio in ratios.items():
-        tag = f"{v:.1f}".replace(".", "p")
-        print(f"trim_ratio_{tag}v = {ratio:.4f}")
+        print(f"trim_ratio_{v:.1f}v = {ratio:.4f}".replace(".", "p", 1))
     # the control where the ratio departs most from the design's
     worst = max(ratios.values(), key=lambda r: abs(r - DESIGN))
     print(f"trim_ratio = {worst:.4f}")
